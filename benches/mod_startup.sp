@@ -1,0 +1,20 @@
+mod_startup: whole modulator on transistors, supply ramped from 0
+* The supply ramps from 0 to {vdd} in 1 us with the clock running; RST is high until 4 cycles after
+* the ramp. The post script samples both integrators' output common modes at each rising CLK edge
+* after the ramp and prints settle_cycles: cycles until both stay within 20 mV of their final values.
+.param u=0.5 ua=0 fin=10k test=0 tsel=0 trst={1u + 4*195.3125n} rsthi=1
+vsup vsup 0 pwl(0 0 1u {vdd})
+vtr  ntr 0 1u
+.include $ROOT/benches/mod_pins.inc
+.control
+save v(nclk) v(nvdd) v(ntr) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+tran 2n 9u
+rusage time
+let clk = v(nclk)
+let vdd = v(nvdd)
+let tramp = v(ntr)
+let cm1 = (v(xdut.x1p) + v(xdut.x1n))/2
+let cm2 = (v(xdut.x2p) + v(xdut.x2n))/2
+write mod.raw clk vdd tramp cm1 cm2
+.endc
+.end

@@ -1,0 +1,133 @@
+* ota2_ac: OTA2 in the second integrator's integration phase: open-loop gain, loop gain, supply current, CMFB point
+*
+* The OTA sits as in int2 during ph2: Cs2 = 0.275 pF per side with its bottom plate at vcmo through an
+* estimated 5 kohm of charge-transfer switches, Ci2 = 0.69 pF from each output to the opposite input,
+* 30 fF of wiring a side. In ph2 ffsum's C2 is not on the outputs (it samples in ph1). Supplies from
+* {vdd} through 1 ohm, 10 uA into ib from a current source with 10 Mohm beside it, vcmo and vcmi from
+* 50 ohm sources, phases from 5.12 MHz pulse sources with 1 ns edges through 50 ohm.
+* 1. Transient, clocked: RST (the CMFB precharge) for 2.75 cycles, then 9.25 cycles; the last cycle gives
+*    idd_ua (supply current), vctrl_v (the CMFB control node) and vocm_v (output common mode).
+* 2. Phases static in ph2 (the sources' dc values), RST low; the control node is held at the transient's
+*    DC point through 10 Mohm, so that the CMFB caps still close the common-mode loop in AC.
+* 3. AC: the loop is broken at the OTA inputs by double injection (Middlebrook): a series voltage source
+*    and a shunt current source at each input, with the virtual grounds' DC from vcmi through a huge
+*    inductor; T = (Tv Ti - 1)/(Tv + Ti + 2), exact with the OTA's input capacitance in place.
+*    wrdata ota_ac.dat: A = vout_diff/vin_diff at the OTA inputs, T = differential loop gain.
+
+* ---- supplies and bench sources ----
+Vsup vdds 0 {vdd}
+Rsup vdds vdd 1
+Iib ib 0 10u
+Rib ib 0 10meg noisy=0
+Vcmo vcmos 0 0.35
+Rcmo vcmos vcmo 50 noisy=0
+Vcmi vcmis 0 0.25
+Rcmi vcmis vcmi 50 noisy=0
+* phases, 5.12 MHz, 1 ns edges, 2 ns gaps, through 50 ohm; the run starts in the integration phase ph2;
+* the dc values hold ph2 (and RST high, for the transient's operating point)
+.param tclk=195.3125n
+Vph2 ph2s 0 dc {vdd} pulse({vdd} 0 {tclk/2-4n} 1n 1n {tclk/2+2n} {tclk})
+Vph2b ph2bs 0 dc 0 pulse(0 {vdd} {tclk/2-4n} 1n 1n {tclk/2+2n} {tclk})
+Vph1 ph1s 0 dc 0 pulse(0 {vdd} {tclk/2-1n} 1n 1n {tclk/2-4n} {tclk})
+Vph1b ph1bs 0 dc {vdd} pulse({vdd} 0 {tclk/2-1n} 1n 1n {tclk/2-4n} {tclk})
+Vrst rsts 0 dc {vdd} pulse({vdd} 0 {2.75*tclk} 1n 1n 1 2)
+Vrstb rstbs 0 dc 0 pulse(0 {vdd} {2.75*tclk} 1n 1n 1 2)
+Rph1 ph1s ph1 50 noisy=0
+Rph1b ph1bs ph1b 50 noisy=0
+Rph2 ph2s ph2 50 noisy=0
+Rph2b ph2bs ph2b 50 noisy=0
+Rrst rsts rst 50 noisy=0
+Rrstb rstbs rstb 50 noisy=0
+
+* ---- the second integrator around the OTA, integration phase ----
+* Cs2 = 0.275 pF per side; bottom plate to vcmo through 5 kohm
+XCs2p fbp bp cap_cmim w=13.49u l=13.49u m=1
+XCs2n fbn bn cap_cmim w=13.49u l=13.49u m=1
+Rbp bp vcmo 5k noisy=0
+Rbn bn vcmo 5k noisy=0
+* Ci2 = 0.69 pF from each output to the opposite input
+XCi2p fbp outn cap_cmim w=21.4u l=21.4u m=1
+XCi2n fbn outp cap_cmim w=21.4u l=21.4u m=1
+* wiring, 30 fF a side
+Cwp outp 0 30f
+Cwn outn 0 30f
+* virtual grounds: DC from vcmi through a huge inductor (open at every AC frequency here)
+Lvgp fbp vcmi 1e12
+Lvgn fbn vcmi 1e12
+* loop break at the OTA inputs: series voltage injection (Vz) and shunt current injection (Iz)
+Vzp gp fbp dc 0 ac 0.5
+Vzn gn fbn dc 0 ac 0.5 180
+Izp 0 gp dc 0 ac 0
+Izn 0 gn dc 0 ac 0 180
+* CMFB control node: open (1e15 ohm) in the transient; for the AC analyses it is held at the transient's
+* DC point through 10 Mohm (a larger value loses the node to the gate and switch leakage on it); being a
+* common-mode node, it does not load the differential mode
+Vctl ctls 0 dc 0.5
+Rctl ctls xota.ctrl 1e15 noisy=0
+
+xota vdd 0 gp gn outp outn vcmo ib ph1 ph1b ph2 ph2b rst rstb ota2
+
+.control
+* ---- 1. transient ----
+save v(outp) v(outn) v(xota.ctrl) i(vsup)
+tran 0.25n 2.34375u
+let vocm = (v(outp) + v(outn))/2
+meas tran vctrl_v avg v(xota.ctrl) from=2.1484375u to=2.34375u
+meas tran vocm_v avg vocm from=2.1484375u to=2.34375u
+let ivdd = -i(vsup)
+meas tran idd_a avg ivdd from=2.1484375u to=2.34375u
+let idd_ua = idd_a*1e6
+echo "idd_ua = $&idd_ua"
+echo "vctrl_v = $&vctrl_v"
+echo "vocm_v = $&vocm_v"
+* ---- 2. AC operating point: the output common mode is open-loop at DC (the CMFB caps pass no DC), so
+* the held source is set within +-0.1 V of the transient's ctrl by 30 bisection steps, until the
+* operating point's output common mode equals the transient's ----
+alter rctl = 10meg
+alter vrst dc = 0
+alter vrstb dc = @vsup[dc]
+setplot const
+let vtarget = tran1.vocm_v
+let lo = tran1.vctrl_v - 0.1
+let hi = tran1.vctrl_v + 0.1
+let k = 0
+while k < 30
+  let mid = (lo + hi)/2
+  alter vctl dc = mid
+  op
+  let vo = (v(outp) + v(outn))/2
+  if vo > const.vtarget
+    let const.lo = const.mid
+  else
+    let const.hi = const.mid
+  end
+  destroy
+  setplot const
+  let k = k + 1
+end
+alter vctl dc = mid
+op
+let vocm_op = (v(outp) + v(outn))/2
+let vctrl_op = v(xota.ctrl)
+echo "AC operating point: ctrl $&vctrl_op V, output common mode $&vocm_op V"
+* ---- 3. AC: voltage injection, then current injection; T from both, A from the first ----
+save v(outp) v(outn) v(gp) v(gn) v(fbp) v(fbn) i(vzp) i(vzn)
+ac dec 20 1k 10g
+alter vzp acmag = 0
+alter vzn acmag = 0
+alter izp acmag = 0.5
+alter izn acmag = 0.5
+ac dec 20 1k 10g
+let vx = ac1.v(gp) - ac1.v(gn)
+let tv = -(ac1.v(fbp) - ac1.v(fbn))/vx
+let r = i(vzp) - i(vzn)
+let ti = r/(1 - r)
+let T = (tv*ti - 1)/(tv + ti + 2)
+let A = (ac1.v(outp) - ac1.v(outn))/vx
+set wr_singlescale
+set wr_vecnames
+wrdata ota_ac.dat A T
+let tmag = mag(T)
+meas ac bfu_hz when tmag=1 fall=1
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Measurements of the pelsupplymod benches (post scripts and their functions)."""

@@ -1,0 +1,232 @@
+"""Post scripts of the pelsupplymod benches: `python -m meas BENCH`.
+
+Run by signoff after each run of a deck, in the project's root, with SIGNOFF_DIR set to the run's
+folder. Reads what the deck wrote there, prints `name = value` figures, and exits 1 with a message on
+standard error when a figure cannot be made (a check that can't run fails).
+"""
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import core
+from .core import MeasureError
+
+T_CLK = 1 / 5.12e6
+
+
+def _dir():
+    d = os.environ.get("SIGNOFF_DIR")
+    if not d:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(d)
+
+
+def say(name, value, fmt="{:.6g}"):
+    print(f"{name} = {fmt.format(value)}")
+
+
+def _vdd_of(data):
+    return float(np.mean(core.column(data, "vdd")))
+
+
+# ---- block benches ------------------------------------------------------------------------------
+
+def ota_ac(d):
+    data = core.read_wrdata(d / "ota_ac.dat")
+    f = core.column(data, "frequency")
+    A = core.column(data, "A")
+    T = core.column(data, "T")
+    if not (np.iscomplexobj(A) and np.iscomplexobj(T)):
+        raise MeasureError("A and T must be complex (AC analysis)")
+    say("gain_db", core.dc_gain_db(A))
+    pm, fc = core.phase_margin(f, T)
+    say("pm_deg", pm)
+    say("fu_mhz", core.unity_freq(f, A) / 1e6)
+    say("beta_fu_mhz", fc / 1e6)
+
+
+def comp_res(d):
+    data = core.read_raw(d / "comp_res.raw")
+    t = core.column(data, "time")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not np.isfinite(vdd):
+        raise MeasureError("SIGNOFF_VDD is not set")
+    clk, q, qb, vid = (core.column(data, n) for n in ("clk", "q", "qb", "vid"))
+    times = core.resolve_times(t, clk, q, vid, vdd, timed=core.column(data, "tmd"))
+    say("t_ns", times.max() * 1e9)
+    say("strobes", times.size, "{:d}")
+    say("qqb_ns", core.same_side_time(t, q, qb, vdd) * 1e9)
+
+
+def comp_offset(d):
+    data = core.read_raw(d / "comp_offset.raw")
+    t = core.column(data, "time")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not np.isfinite(vdd):
+        raise MeasureError("SIGNOFF_VDD is not set")
+    vin, dec = core.decisions(t, core.column(data, "clk"), core.column(data, "q"),
+                              core.column(data, "vid"), vdd)
+    off, (up, down) = core.trip_offset(vin, dec)
+    say("offset_mv", off * 1e3)
+    say("hyst_mv", (up - down) * 1e3)
+
+
+def int1_settle(d):
+    """Three 0.4 V steps: the first only sets x1; the second with the DAC closing at once, the
+    third with it 23 ns late."""
+    data = core.read_raw(d / "int1_settle.raw")
+    t = core.column(data, "time")
+    vdd = _vdd_of(data)
+    x1 = core.column(data, "x1")
+    opens = core.crossings(t, core.column(data, "ph2"), vdd / 2, rising=True)
+    dac = core.crossings(t, core.column(data, "dac"), vdd / 2, rising=True)
+    if opens.size != 3 or dac.size != 3:
+        raise MeasureError(f"{opens.size} integration phases and {dac.size} DAC closings; 3 each expected")
+    figs = {}
+    for k, name in ((1, ""), (2, "_late")):
+        fin0, fin1 = opens[k] + 480e-9, opens[k] + 560e-9
+        e90, step = core.settle_error_pct(t, x1, opens[k], 90e-9, fin0, fin1)
+        e75, _ = core.settle_error_pct(t, x1, opens[k], dac[k] - opens[k] + 75e-9, fin0, fin1)
+        figs["err" + name + "_pct"] = e90
+        figs["err75" + name + "_pct"] = e75
+        figs["step" + name + "_v"] = step
+        figs["dac" + name + "_ns"] = (dac[k] - opens[k]) * 1e9
+    for k, v in figs.items():
+        say(k, v)
+
+
+# ---- modulator benches --------------------------------------------------------------------------
+
+def _mod(d):
+    data = core.read_raw(d / "mod.raw")
+    t = core.column(data, "time")
+    vdd = _vdd_of(data)
+    edges, bits = core.bits_at_edges(t, core.column(data, "dout"), core.column(data, "clk"), vdd)
+    return data, t, vdd, edges, bits
+
+
+def _window(edges, settle=20, count=200):
+    if edges.size < settle + count + 1:
+        raise MeasureError(f"{edges.size} clock edges recorded; {settle + count + 1} needed")
+    return edges[settle], edges[settle + count]
+
+
+def _cpu_per_cycle(d, cycles):
+    log = d / "run.log"
+    try:
+        text = log.read_text(errors="replace")
+    except OSError as e:
+        raise MeasureError(f"cannot read {log}: {e}") from e
+    m = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
+    if not m:
+        raise MeasureError("run.log has no 'Total analysis time' (the deck must run `rusage time`)")
+    return float(m[-1]) / cycles
+
+
+def mod_dc(d):
+    data, t, vdd, edges, bits = _mod(d)
+    u = float(np.mean(core.column(data, "uin")))
+    say("mean_fs", core.dc_mean(bits))
+    say("err_fs", core.dc_error(bits, u))
+    t0, t1 = _window(edges)
+    # summing-node common mode at each strobe (ph1's falling edge) in the window: the worst
+    strobes = core.crossings(t, core.column(data, "ph1"), vdd / 2, rising=False)
+    strobes = strobes[(strobes > t0) & (strobes < t1)]
+    if strobes.size < 150:
+        raise MeasureError(f"only {strobes.size} strobes in the window")
+    cm = core.sample(t, core.column(data, "scm"), strobes)
+    say("sum_cm_v", core.worst_from(cm, 0.25))
+    # strobe to decision: from the strobe to q moving, over the cycles where q moves
+    dec = core.strobe_delays(t, core.column(data, "ph1"), core.column(data, "q"), vdd, t0, t1)
+    say("t_dec_ns", dec * 1e9)
+    say("dout_glitches", core.dout_glitches(t, core.column(data, "dout"), core.column(data, "clk"),
+                                            vdd, t0, t1), "{:d}")
+    say("cpu_s_cycle", _cpu_per_cycle(d, edges.size))
+
+
+def mod_swing(d):
+    """x1_peak_v: the largest |x1| that the first integrator holds, read at each rising CLK edge (the
+    end of its integration phase, where the next stages take it) over the 200 cycles after 20.
+    x1_excursion_v: the largest |x1| at any instant of those cycles, which adds the feed-through of
+    each charge transfer (the reference step on Cs1 reaches the output through Ci1 before OTA1
+    answers); it bounds what OTA1's output stage must swing."""
+    data, t, vdd, edges, bits = _mod(d)
+    t0, t1 = _window(edges)
+    held = edges[20:221]
+    for name in ("x1", "x2"):
+        x = core.column(data, name)
+        say(f"{name}_peak_v", float(np.max(np.abs(core.sample(t, x, held)))))
+        say(f"{name}_excursion_v", core.peak_abs(t, x, t0, t1))
+    say("mean_fs", core.dc_mean(bits))
+
+
+def _cycle_samples(t, edges, series, t_from):
+    """One sample a cycle, at each rising CLK edge after t_from (the integrators hold then)."""
+    e = edges[edges > t_from]
+    return np.column_stack([core.sample(t, s, e) for s in series])
+
+
+def mod_startup(d):
+    data = core.read_raw(d / "mod.raw")
+    t = core.column(data, "time")
+    vdd = _vdd_of(data)
+    edges = core.crossings(t, core.column(data, "clk"), vdd / 2, rising=True)
+    t_ramp = float(np.mean(core.column(data, "tramp")))
+    s = _cycle_samples(t, edges, [core.column(data, "cm1"), core.column(data, "cm2")], t_ramp)
+    say("settle_cycles", core.settle_cycles(s, 0.020), "{:d}")
+    say("cm1_v", float(s[-1, 0]))
+    say("cm2_v", float(s[-1, 1]))
+
+
+def mod_recover(d):
+    data = core.read_raw(d / "mod.raw")
+    t = core.column(data, "time")
+    vdd = _vdd_of(data)
+    edges = core.crossings(t, core.column(data, "clk"), vdd / 2, rising=True)
+    s = _cycle_samples(t, edges, [core.column(data, "cm1"), core.column(data, "cm2")], t[0])
+    n_cm = core.settle_cycles(s, 0.020)
+    x1 = core.sample(t, core.column(data, "x1"), edges)
+    n_x1 = core.first_inside_from(np.abs(x1), 0.3)
+    say("settle_cycles", max(n_cm, n_x1), "{:d}")
+    say("x1_start_v", float(x1[0]))
+
+
+def mod_agree(d):
+    data, t, vdd, edges, bits = _mod(d)
+    t0, t1 = _window(edges, 20, 512)
+    pairs = []
+    for src in ("vdd", "vrefp", "vrefn", "vcm", "ibias"):
+        pairs.append((core.column(data, "v_" + src), core.column(data, "i_" + src)))
+    say("power_mw", core.average_power(t, pairs, t0, t1) * 1e3)
+    say("x1_rms_v", core.rms(t, core.column(data, "x1"), t0, t1))
+    say("cpu_s_cycle", _cpu_per_cycle(d, edges.size))
+
+
+def mod_test(d):
+    data, t, vdd, edges, bits = _mod(d)
+    lvl = float(np.mean(core.column(data, "lvl")))
+    say("mean_fs", core.dc_mean(bits))
+    say("err_fs", core.dc_error(bits, lvl))
+
+
+BENCHES = {f.__name__: f for f in (ota_ac, comp_res, comp_offset, int1_settle, mod_dc, mod_swing,
+                                   mod_startup, mod_recover, mod_agree, mod_test)}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python -m meas {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](_dir())
+    except MeasureError as e:
+        print(f"meas {argv[1]}: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,71 @@
+* int1: first integrator of pelsupplymod (hand-written level above the leaf cells).
+*
+*   x1[n+1] = x1[n] + k1 (u[n] - v[n]),  k1 = Cs1/Ci1 = 4/16 = 0.25,  x1 = outp - outn
+*
+* Fully differential, bottom-plate sampling. ph1: Cs1's top plate at vcmi (ph1), its bottom plate on
+* the selected input (ph1d: INP/INN on ein, the test level straight on es or crossed on ex). ph2: top
+* plate on the virtual ground (ph2), bottom plate on VREFP or VREFN once the comparator has decided
+* (da = ph2d & ready & v, db = ph2d & ready & vb, from dacgate). rst holds both virtual grounds at vcmi
+* and shorts the OTA outputs together, so Ci1 holds no differential charge when rst falls.
+* OTA1: its outp - outn = A (vg_p - vg_n). Ci1 of the P path feeds back from OTA1's outn, which is
+* therefore int1's outp (x1 rises with u - v).
+*
+* Capacitors are cap_cmim units of 0.275 pF (13.49 um square: 1.5 fF/um2 x 182 um2 + 40 aF/um x 54 um);
+* MINUS (the Metal5 bottom plate, the larger parasitic) always faces the low-impedance node.
+* Cw* are estimated wire loads (plain capacitors standing for routing, not devices).
+
+.subckt int1 vdd vss inp inn tp tn vrefp vrefn vcmi vcmo ib
++ ein einb es esb ex exb da dab db dbb
++ ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db rst rstb outp outn
+
+* ---- sampling switches onto the bottom plates (bootstrapped: 0.3-0.8 V nodes, DR-3) ----------
+* P side: INP (normal), tp (TSEL = 0: straight), tn (TSEL = 1: crossed)
+xin_p  vdd vss inp bp_p ein einb swboot
+xtp_p  vdd vss tp  bp_p es  esb  swboot
+xtn_p  vdd vss tn  bp_p ex  exb  swboot
+* N side: INN (normal), tn (straight), tp (crossed)
+xin_n  vdd vss inn bp_n ein einb swboot
+xtn_n  vdd vss tn  bp_n es  esb  swboot
+xtp_n  vdd vss tp  bp_n ex  exb  swboot
+
+* ---- DAC on the bottom plates: v = +1 (da) takes VREFP to P and VREFN to N ----------------------
+* swp m=4 and swn m=4, with the top-plate swn m=4, keep the integration path under 3 kohm at ss_cold
+* (DR-4: 1.83 kohm in the switch bench sw_ron, which uses these multipliers).
+xrp_p  vrefp bp_p dab vdd swp m=4
+xrn_p  vrefn bp_p db  vss swn m=4
+xrn_n  vrefn bp_n da  vss swn m=4
+xrp_n  vrefp bp_n dbb vdd swp m=4
+
+* ---- sampling capacitors Cs1 = 4 units = 1.1 pF a side (kT/C at 110 C is half the noise budget) -----
+xcs_p  ts_p bp_p cap_cmim w=13.49u l=13.49u m=4
+xcs_n  ts_n bp_n cap_cmim w=13.49u l=13.49u m=4
+
+* ---- top-plate switches: vcmi in ph1 (m=2: with swboot, tau 2.5 ns at ss_cold), virtual ground in ph2
+* (m=4: the integration path), both at 0.25 V: minimum-length NMOS -------------------------------------
+xs1_p  ts_p vcmi ph1 vss swn m=2
+xs2_p  ts_p vg_p ph2 vss swn m=4
+xs1_n  ts_n vcmi ph1 vss swn m=2
+xs2_n  ts_n vg_n ph2 vss swn m=4
+
+* ---- integrating capacitors Ci1 = 16 units = 4.4 pF a side, bottom plate at the OTA output -----------
+xci_p  vg_p outp cap_cmim w=13.49u l=13.49u m=16
+xci_n  vg_n outn cap_cmim w=13.49u l=13.49u m=16
+
+* ---- reset (DR-10): virtual grounds to vcmi, outputs shorted (no differential charge on Ci1) -------
+xr_p   vg_p vcmi rst vss swn m=1
+xr_n   vg_n vcmi rst vss swn m=1
+xr_o   outp outn rst vss swnl m=2
+
+* ---- OTA1 --------------------------------------------------------------------------------------------
+xota   vdd vss vg_p vg_n outn outp vcmo ib ph1 ph1b ph2 ph2b rst rstb ota1
+
+* ---- estimated wire loads --------------------------------------------------------------------------
+cw_bp_p bp_p vss 20f
+cw_bp_n bp_n vss 20f
+cw_ts_p ts_p vss 10f
+cw_ts_n ts_n vss 10f
+cw_vg_p vg_p vss 15f
+cw_vg_n vg_n vss 15f
+cw_o_p outp vss 50f
+cw_o_n outn vss 50f
+.ends int1

@@ -1,0 +1,87 @@
+"""The main job of pelsupplymod (`make`): the modulator on transistors at the typical corner, fed a
+DC input of +0.5 FS and a -6 dBFS 10 kHz sine.
+
+Runs the benches mod_dc (u = +0.5) and mod_agree through `signoff sim` (schematic, tt), prints the mean
+output and the bitstream's figures, and writes docs/img/main_tt.png (integrator outputs and DOUT of
+the sine run). That PNG is a generated file: this script is its generator.
+"""
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from meas import core  # noqa: E402
+
+CONFIG = "signoff/pelsupplymod.toml"
+RUNS = Path("build/signoff")
+
+
+def sim(bench, *extra):
+    cmd = ["signoff", "sim", CONFIG, bench, "--corner", "tt", *extra]
+    print("$", " ".join(cmd), flush=True)
+    r = subprocess.run(cmd, text=True, capture_output=True)
+    print(r.stdout, end="")
+    if r.returncode != 0 or "gave no value" in r.stdout or "ngspice:" in r.stdout:
+        print(r.stderr, end="", file=sys.stderr)
+        sys.exit(f"error: signoff sim {bench} failed")
+    return r.stdout
+
+
+def run_dir(bench, sub):
+    d = RUNS / f"pelsupplymod.sim.{bench}" / "spec" / bench / sub
+    if not (d / "mod.raw").is_file():
+        sys.exit(f"error: {d}/mod.raw is missing")
+    return d
+
+
+def main():
+    sim("mod_dc", "--at", "u=0.5")
+    d = core.read_raw(run_dir("mod_dc", "tt_u_0.5") / "mod.raw")
+    vdd = float(np.mean(d["vdd"]))
+    _, bits = core.bits_at_edges(d["time"], d["dout"], d["clk"], vdd)
+    print(f"DC +0.5 FS (schematic, tt, mod_dc): mean output {core.dc_mean(bits):+.4f} FS over 200 cycles "
+          f"after 20; ones {int(bits[20:220].sum())} of 200")
+
+    sim("mod_agree")
+    d = core.read_raw(run_dir("mod_agree", "tt") / "mod.raw")
+    t = d["time"]
+    vdd = float(np.mean(d["vdd"]))
+    edges, bits = core.bits_at_edges(t, d["dout"], d["clk"], vdd)
+    b = bits[20:532]
+    t0, t1 = edges[20], edges[532]
+    print(f"-6 dBFS 10 kHz sine (schematic, tt, mod_agree): {b.size} cycles after 20, "
+          f"mean {np.mean(2 * b - 1):+.4f} FS, ones {int(b.sum())}, "
+          f"x1 rms {core.rms(t, d['x1'], t0, t1) * 1e3:.1f} mV, x1 peak {core.peak_abs(t, d['x1'], t0, t1) * 1e3:.1f} mV, "
+          f"x2 peak {core.peak_abs(t, d['x2'], t0, t1) * 1e3:.1f} mV")
+    # the sine that the bitstream carries: least-squares fit at 10 kHz over the record
+    n = np.arange(b.size)
+    w = 2 * np.pi * 10e3 / 5.12e6
+    M = np.column_stack((np.sin(w * n), np.cos(w * n), np.ones(b.size)))
+    coef, *_ = np.linalg.lstsq(M, 2.0 * b - 1, rcond=None)
+    print(f"  10 kHz component of the bitstream: {np.hypot(coef[0], coef[1]):.3f} FS (input 0.500 FS)")
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    sel = (t >= t0) & (t <= t1)
+    fig, ax = plt.subplots(3, 1, figsize=(7, 5.2), sharex=True)
+    ax[0].plot(t[sel] * 1e6, d["x1"][sel] * 1e3, lw=0.6)
+    ax[0].set_ylabel("x1 (mV)")
+    ax[1].plot(t[sel] * 1e6, d["x2"][sel] * 1e3, lw=0.6, color="C1")
+    ax[1].set_ylabel("x2 (mV)")
+    te = edges[20:532]
+    ax[2].step(te * 1e6, b, where="post", lw=0.4, color="C2")
+    ax[2].set_ylabel("DOUT")
+    ax[2].set_xlabel("time (us)")
+    ax[0].set_title("pelsupplymod, schematic, tt: -6 dBFS 10 kHz sine (bench mod_agree)", fontsize=9)
+    fig.tight_layout()
+    out = Path("docs/img/main_tt.png")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(out, dpi=90)
+    print(f"wrote {out}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,30 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 -60 100 60 100 {}
+L 4 -60 -20 -60 100 {}
+L 4 60 -20 60 100 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=vrefp dir=inout}
+L 4 -80 0 -60 0 {}
+T {vrefp} -55 -5 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=vrefn dir=inout}
+L 4 -80 20 -60 20 {}
+T {vrefn} -55 15 0 0 0.15 0.15 {}
+B 5 77.5 37.5 82.5 42.5 {name=tp dir=out}
+L 4 80 40 60 40 {}
+T {tp} 55 35 0 1 0.15 0.15 {}
+B 5 77.5 57.5 82.5 62.5 {name=tn dir=out}
+L 4 80 60 60 60 {}
+T {tn} 55 55 0 1 0.15 0.15 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=vss dir=inout}
+L 4 -80 80 -60 80 {}
+T {vss} -55 75 0 0 0.15 0.15 {}
+T {@symname} -30 105 0 0 0.2 0.2 {}
+T {@name} -30 -40 0 0 0.2 0.2 {}
