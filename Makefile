@@ -42,13 +42,16 @@ main: netlists
 unit: $(PY)
 	$(PY) -m unittest discover -s tests -t . -v
 
+# Each configuration runs whole; the pending list is printed after them whatever their verdict, and
+# the first failing verdict's status is make's.
 signoff: netlists
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit $$?; done
+	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || { s=$$?; [ $$rc -ne 0 ] || rc=$$s; }; done; \
+	$(MAKE) --no-print-directory pending; exit $$rc
 
 pending:
 	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
 
-test: netlists unit signoff pending
+test: netlists unit signoff
 
 clean:
 	rm -rf build

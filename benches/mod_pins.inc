@@ -1,4 +1,4 @@
-* The whole modulator on transistors, its pins driven as architecture section 2 states. Included by
+* The whole modulator on transistors, its pins driven as "Architecture and budgets", section 2, states. Included by
 * the mod_* decks, which set the parameters below and the supply source `vsup vsup 0 ...`.
 *   u      DC input in FS (INP - INN = u Vref)        ua, fin   sine amplitude (FS) and frequency
 *   test   TEST pin level (0/1)                       tsel      TSEL pin level (0/1)
@@ -46,12 +46,15 @@ vtsel   ntsels 0 {tsel*vdd}
 rtsel   ntsels ntsel 1k
 * DOUT drives the logic's input: 10 fF
 cdout   ndout 0 10f
-* Time-step guard (bench only, drives nothing of the chip): breakpoints 3-6 ns after each rising CLK
-* edge, where ph2 ends and ph1 begins, and 2-5 ns after each falling edge. Without them ngspice grew its
-* step to about 1 ns in the quiet gap before ph1 and then stopped with "timestep too small" in 1 of about
-* 100 cycles (always at that instant, at the supply node); with them, four 221-cycle runs ended cleanly.
-vbrk1   nbrk1 0 pulse(0 1 13n 1n 1n 1n 195.3125n)
-rbrk1   nbrk1 0 1meg
+* Time-step guard (bench only; it drives nothing of the chip): time-step breakpoints every 0.25 ns from
+* 2 to 9.75 ns after each rising CLK edge, where ph2 has ended and clkgen's delay ramps release ph1
+* (4.4 ns after the edge at ff_cold, 6.9-7.3 ns at ss_cold and ss_hot), and at 2-5 ns after each falling
+* edge. Without them ngspice grew its step to 0.25-0.5 ns on the slow delay ramp, the Newton solution at
+* the ph1 edge went to NaN (ngdebug: "node nvdds is nan") and no smaller step recovered it: "timestep
+* too small", in 7 modulator runs of one whole sign-off. The four of those runs repeated with this
+* guard ended cleanly (docs/design-notes.md, "simulation").
+vbrk    nbrk 0 pwl(0 0 12.00n 0 12.25n 1 12.50n 0 12.75n 1 13.00n 0 13.25n 1 13.50n 0 13.75n 1 14.00n 0 14.25n 1 14.50n 0 14.75n 1 15.00n 0 15.25n 1 15.50n 0 15.75n 1 16.00n 0 16.25n 1 16.50n 0 16.75n 1 17.00n 0 17.25n 1 17.50n 0 17.75n 1 18.00n 0 18.25n 1 18.50n 0 18.75n 1 19.00n 0 19.25n 1 19.50n 0 19.75n 1 195.3125n 0) r=0
+rbrk    nbrk 0 1meg
 vbrk2   nbrk2 0 pulse(0 1 109.66n 1n 1n 1n 195.3125n)
 rbrk2   nbrk2 0 1meg
 

@@ -108,8 +108,8 @@ def read_raw(path):
 
 def column(data, name):
     """The vector `name`; ngspice's `write` names a vector that `let` copied from a node voltage
-    v(name), so that spelling is taken too."""
-    for key in (name, f"v({name})"):
+    v(name), and one copied from a branch current i(name), so those spellings are taken too."""
+    for key in (name, f"v({name})", f"i({name})"):
         if key in data:
             return data[key]
     raise MeasureError(f"column {name} is missing (have: {', '.join(data)})")

@@ -97,6 +97,16 @@ class Reading(unittest.TestCase):
         with self.assertRaises(MeasureError):
             core.column({"time": np.zeros(3)}, "dout")
 
+    def test_column_spellings(self):
+        # ngspice writes a let-copied node voltage as v(name) and a branch current as i(name);
+        # a plain name wins over both, and another vector's name is never taken.
+        data = {"v(x1)": np.array([1.0]), "i(i_vdd)": np.array([2.0]), "i_vdd2": np.array([3.0])}
+        self.assertEqual(core.column(data, "x1")[0], 1.0)
+        self.assertEqual(core.column(data, "i_vdd")[0], 2.0)
+        self.assertEqual(core.column(dict(data, i_vdd=np.array([4.0])), "i_vdd")[0], 4.0)
+        with self.assertRaises(MeasureError):
+            core.column(data, "i_vd")
+
 
 class Events(unittest.TestCase):
     def test_crossings_of_a_sine(self):

@@ -1,0 +1,144 @@
+#!/usr/bin/env python3
+"""Write the results tables of README.md and docs/datasheet.md from a whole sign-off run.
+
+Reads what `signoff run signoff/pelsupplymod.toml` left in build/signoff/pelsupplymod/ (report.json,
+spec/table.md, spec/values.csv) and the benches of each row in signoff/*.toml, and replaces the text
+between the markers `<!-- results:begin -->` and `<!-- results:end -->` (README.md) and
+`<!-- corners:begin -->` / `<!-- corners:end -->` (docs/datasheet.md). Stops with an error when an
+input is missing or a line of it can't be read; it never writes a table from part of a run.
+
+    build/venv/bin/python tools/results.py "signoff run of 2026-12-23"
+"""
+import csv
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RUN = ROOT / "build/signoff/pelsupplymod"
+
+
+class ResultsError(Exception):
+    pass
+
+
+def rows_of_config():
+    """{row: (figure, stretch)} from the limits file and the project's configuration, in order."""
+    rows = {}
+    for name in ("signoff/pelsupplymod.limits.toml", "signoff/pelsupplymod.toml"):
+        data = tomllib.loads((ROOT / name).read_text())
+        for spec in data.get("spec", []):
+            rows[spec["name"]] = (spec["figure"], bool(spec.get("stretch", False)))
+    if not rows:
+        raise ResultsError("no [[spec]] row in signoff/")
+    return rows
+
+
+def read_table(path):
+    """signoff's spec/table.md: {row description: [cells]} in its column order."""
+    if not path.is_file():
+        raise ResultsError(f"{path} is missing: run the sign-off first")
+    lines = [l for l in path.read_text().splitlines() if l.startswith("|")]
+    if len(lines) < 3:
+        raise ResultsError(f"{path} holds no rows")
+    head = [c.strip() for c in lines[0].strip("|").split("|")]
+    need = ["Row", "Limit", "Worst", "Unit", "Where", "Status"]
+    if any(n not in head for n in need):
+        raise ResultsError(f"{path}: header {head} lacks one of {need}")
+    out = []
+    for l in lines[2:]:
+        cells = [c.strip() for c in l.strip("|").split("|")]
+        if len(cells) != len(head):
+            raise ResultsError(f"{path}: cannot read line {l!r}")
+        out.append(dict(zip(head, cells)))
+    return out
+
+
+def read_values(path):
+    if not path.is_file():
+        raise ResultsError(f"{path} is missing: run the sign-off first")
+    with path.open() as f:
+        rd = csv.DictReader(f)
+        if rd.fieldnames is None or not {"row", "where", "value", "unit", "netlist"} <= set(rd.fieldnames):
+            raise ResultsError(f"{path}: unexpected columns {rd.fieldnames}")
+        vals = list(rd)
+    for v in vals:
+        try:
+            float(v["value"])
+        except ValueError:
+            raise ResultsError(f"{path}: value {v['value']!r} of row {v['row']} is not a number")
+    return vals
+
+
+def replace_between(text, begin, end, body, path):
+    pat = re.compile(re.escape(begin) + r".*?" + re.escape(end), re.S)
+    if not pat.search(text):
+        raise ResultsError(f"{path}: markers {begin} ... {end} are missing")
+    return pat.sub(lambda _: f"{begin}\n{body}\n{end}", text)
+
+
+def main(argv):
+    if len(argv) != 2:
+        print(__doc__, file=sys.stderr)
+        return 2
+    run_name = argv[1]
+    try:
+        report = json.loads((RUN / "report.json").read_text()) if (RUN / "report.json").is_file() else None
+        if report is None:
+            raise ResultsError(f"{RUN / 'report.json'} is missing: run the sign-off first")
+        if report.get("not_run") and "spec" in report["not_run"]:
+            raise ResultsError("the run left the spec group out (--only?): a table needs a whole run")
+        rows = rows_of_config()
+        table = read_table(RUN / "spec/table.md")
+        values = read_values(RUN / "spec/values.csv")
+        if len(table) != len(rows):
+            raise ResultsError(f"spec/table.md has {len(table)} rows, the configuration {len(rows)}")
+        by_row = {}
+        for v in values:
+            by_row.setdefault(v["row"], []).append(v)
+
+        lines = ["| row | limit | worst figure | worst at | from | status | bench |",
+                 "|---|---|---|---|---|---|---|"]
+        for (name, (figure, stretch)), t in zip(rows.items(), table):
+            src = sorted({v["netlist"] for v in by_row.get(name, [])}) or ["-"]
+            worst = f"{t['Worst']} {t['Unit']}".strip() if t["Worst"] not in ("", "-") else "-"
+            lines.append(f"| {name}{' (stretch)' if stretch else ''} | {t['Limit']} {t['Unit']} | {worst} "
+                         f"| {t['Where'] or '-'} | {', '.join(src)} | {t['Status']} | {figure.split('.')[0]} |")
+        head = (f"From the {run_name}, verdict {report['verdict']} (`signoff run signoff/pelsupplymod.toml`). "
+                "'from' says whether a figure comes from the schematic (transistors, estimated wire loads) "
+                "or the model; open rows stand in signoff/pending with their reasons. Generated by "
+                "tools/results.py from that run's spec/table.md and spec/values.csv.")
+        readme = ROOT / "README.md"
+        readme.write_text(replace_between(readme.read_text(), "<!-- results:begin -->",
+                                          "<!-- results:end -->", head + "\n\n" + "\n".join(lines), readme))
+
+        corners = []
+        for v in values:
+            if v["where"] not in corners:
+                corners.append(v["where"])
+        clines = ["| row | unit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
+        for name in rows:
+            vs = by_row.get(name, [])
+            if not vs:
+                continue
+            cell = {}
+            for v in vs:
+                cell.setdefault(v["where"], []).append(float(v["value"]))
+            fmt = lambda xs: " / ".join(f"{x:.4g}" for x in xs)
+            clines.append(f"| {name} | {vs[0]['unit']} | " +
+                          " | ".join(fmt(cell[c]) if c in cell else "" for c in corners) + " |")
+        chead = (f"Every value of every row, by corner and point, from the {run_name} (schematic unless "
+                 "marked). Generated by tools/results.py from that run's spec/values.csv.")
+        ds = ROOT / "docs/datasheet.md"
+        ds.write_text(replace_between(ds.read_text(), "<!-- corners:begin -->", "<!-- corners:end -->",
+                                      chead + "\n\n" + "\n".join(clines), ds))
+    except (ResultsError, OSError, KeyError, tomllib.TOMLDecodeError) as e:
+        print(f"results: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -37,7 +37,8 @@ Ports, levels, phases and signs of every block: [docs/blocks.md](docs/blocks.md)
 
 ## Results
 
-RESULTS_TABLE
+<!-- results:begin -->
+<!-- results:end -->
 
 ## Set-up and use
 
@@ -67,9 +68,9 @@ While working, one bench at one corner: `signoff sim signoff/pelsupplymod.toml B
 |---|---|
 | xschem/ | leaf cells: ota1, ota2, comp, clkgen, dacgate, selgate, bias, swboot, swn, swnl, swp, swt, tdiv (schematic and symbol; each device's size with its reason beside it) |
 | spice/ | hand-written levels above them: int1, int2, ffsum and the top, pelsupplymod |
-| benches/ | plain ngspice decks, one a figure group; mod_pins.inc drives the chip's pins as architecture section 2 states |
+| benches/ | plain ngspice decks, one a figure group; mod_pins.inc drives the chip's pins as "Architecture and budgets", section 2, states |
 | meas/ | the project's measurements (post scripts of the benches), with tests in tests/ |
 | signoff/ | the sign-off configuration, the locked limits (a copy, never edited) and the pending list |
 | tests/ | unit tests of meas/, test inputs (tests/cases/), planted faults (tests/faults/) |
-| tools/ | the main job and the port check of the netlists |
+| tools/ | the main job, the port check of the netlists, and results.py, which writes the results tables of README.md and docs/datasheet.md from a whole sign-off run |
 | docs/ | blocks and interfaces, datasheet, design notes, review table; doc/ the second review round |

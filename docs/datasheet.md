@@ -33,11 +33,27 @@ capacitor and bipolar corners (wcs at ss, bcs at ff).
 v[n] = sgn(u[n] + 8 x1[n] + 10 x2[n]), x1[n+1] = x1[n] + 0.25 (u[n] - v[n]), x2[n+1] = x2[n] + 0.4 x1[n].
 The mean of DOUT (as +-1) over a record equals the input in FS.
 
-PERFORMANCE_TABLE
+## Figures by corner
+
+<!-- corners:begin -->
+<!-- corners:end -->
 
 ## Blocks and budgets
 
-BLOCK_TABLE
+| block | what it is | budget of the plan (tt, 1.2 V) | rows and benches that measure it |
+|---|---|---|---|
+| ota1 | two-stage Miller OTA, PMOS input pair at VCMI, SC CMFB on the output sources, reset amplifier | 150 uA; gain >= 55 dB, PM >= 55 deg at beta = 0.2 | ota1_gain, ota1_pm (ota1_ac); int1_settling (int1_settle); noise estimates in ota1_ac |
+| ota2 | same topology, scaled for int2 | 50 uA; PM >= 55 deg | ota2_pm (ota2_ac) |
+| int1 | bootstrapped input, test-level and DAC switches, Cs1 1.1 pF, Ci1 4.4 pF (k1 = 0.25), ota1 | x1 <= 0.23 V at 0.8 FS (row: 0.3 V) | int1_settling, int1_swing (mod_swing), switch_ronc and int1_path_ron (sw_ron) |
+| int2 | Cs2/Ci2 (k2 = 0.4), ota2 | | dc_transfer, startup (whole modulator) |
+| ffsum | passive charge sum u + 8 x1 + 10 x2 onto the comparator's input, reset to VCMI | summing-node common mode 0.23-0.27 V | sum_cm (mod_dc) |
+| comp | PMOS-input StrongARM, latch holding q through reset, ready (AOI22), DOUT buffer | 10 uA; resolve <= 20 ns at 1.08 V, slow | comp_resolve (comp_res), comp_latch_hold, comp_offset (30 samples) |
+| clkgen | non-overlapping ph1/ph2 with delayed ph1d/ph2d and complements, rppd-cmim delays | 30 uA with the switch drivers | clk_gap_min, clk_gap_max (clk_gap) |
+| dacgate, selgate | DAC switch gating by ph2d and ready; test-level selection by TEST and TSEL | | dc_transfer, test_levels (mod_test) |
+| bias | cascoded mirrors from the 10 uA pin, VCMI and VCMO on rppd | 40 uA | bias_op (not a row); every transistor row through it |
+| tdiv | always-on rppd string between VREFP and VREFN with decoupled taps (self-test levels) | <= 5 uA | tdiv_ratio (tdiv_op), test_levels |
+
+Measured figures of each row, by corner: the table above ("Figures by corner") and README.md, "Results".
 
 ## Plots
 

@@ -3,6 +3,34 @@
 Each entry names the block, what failed, why, and what changed. Figures are from the schematic
 (ngspice, IHP SG13G2 models) unless an entry says otherwise.
 
+## ota1, ota2
+- A wide single-finger PMOS (100 x 0.5 um, ng = 1) showed Vsg 0.705 V at 15 uA (ss_cold) where the same
+  width in 10 fingers showed 0.434 V (single-device deck, kit model). Fix: every device in fingers of
+  5 um or less.
+- A passive SC CMFB cannot drive the first stage: any first-stage control reaches the output through two
+  inversions, so the common-mode loop is positive. Fix: the CMFB node ctrl drives the output sources M5.
+- With M5 controlled alone the first stage's common mode floated (tail and loads both current sources).
+  Fix: the loads' gate comes from a replica of M5 (M5r into the diode Md).
+- With the whole load on that replica the common-mode loop had 40-46 deg PM and a 0.4 V differential
+  step rang the output common mode at 10 MHz for over 300 ns. Fix: 3/4 of the load on a fixed bias, 1/4
+  on the replica: common-mode PM 101-108 deg, differential figures unchanged.
+- A mirror of unequal finger widths (2.08 um against 6.25 um) gave 22 uA for 18 uA; the first stage lost
+  its bias (PM 29 deg). Fix: mirrors of whole fingers of one width.
+- Loads at L = 7-10 um (for 1/f) left saturation at ss_hot (gain 47-53 dB). Fix: L = 5 um, 125 um2 a
+  side, M2 sized to keep the first-stage output 64 mV above the loads' Vdsat at ss_hot.
+- Reset: tying the outputs to vcmo in reset would dump up to 40 uA of output-stage imbalance into the
+  vcmo tap. Fix: a reset amplifier, on only while rst, drives ctrl so that the outputs sit at vcmo and
+  the CMFB caps keep their working charge at release.
+- Flicker noise of the kit's PMOS is about 7 times what the plan's 50 um2 pair assumed: 50 um2 gives
+  11 uV in band against the 6.9 uV budget (.noise estimate). Tried: 100 um2 a side (7.8 uV of 1/f at
+  tt). Still a miss (9.6-12.0 uV in band in all): listed in signoff/pending.
+- Bench ota1_ac: a 10 Mohm hold on ctrl in the transient leaked 29 nA and moved the output common mode
+  22 mV; 1 Tohm lost the node to gate leakage in the AC operating point. Fix: open in the transient, held
+  through 10 Mohm for AC at a value bisected to the transient's output common mode.
+- Bench ota1_ac: .noise with floating virtual grounds read the pair's gate-leakage shot noise, integrated
+  on 5.5 pF, as 13 uV of 1/f^2 voltage noise. Fix: the virtual grounds are tied to vcmi for .noise (that
+  current is charge the integrator takes in, not OTA voltage noise).
+
 ## bias
 - First cut (mirror 8/1 um, cascode 8/0.5 um, near weak inversion): ib1 rose 2 % from 0.3 V to 1.05 V at
   the pin. Cause: DIBL of the mirror at Vds 0.15 V and little gain in the short cascode. Fix: mirror
@@ -50,6 +78,32 @@ Each entry names the block, what failed, why, and what changed. Figures are from
 - The first non-overlap RC (rppd 90 um) left a 2.28 ns gap at ff_cold, 0.28 ns over the 2 ns floor
   only by luck of the corner. Fix: rppd 100 um (52 kohm) with 75 fF: 2.52 ns at ff_cold, 4.34 ns at
   ss_cold.
+
+## simulation
+- The whole modulator stopped with "timestep too small" at the supply node in about 1 run in 100
+  cycles at tt, 5-6 ns after a rising CLK edge, in the quiet gap just before ph1 rises, where ngspice
+  had grown its step to about 1 ns. Not cured by gmin, rshunt, itl4, KLU, trap, tmax = 1 ns, ideal
+  resistors in place of rppd or an ideal switch in place of swboot; cured by a stiff supply, which the
+  benches may not use. First fix: two bench-only pulse sources putting time-step breakpoints 3-6 ns
+  after each rising CLK edge and 2-5 ns after each falling one. Four 221-cycle tt runs then ended
+  cleanly, but the next whole sign-off still lost 7 modulator runs at ss_cold, ss_hot and ff_cold, always
+  at the ph1 edge: 4.4 ns after the rising CLK edge at ff_cold, 6.9-7.3 ns at ss_cold and ss_hot, just
+  outside the guarded window. With ngspice's ngdebug set, every Newton iteration at that instant
+  reported "node nvdds is nan", at every step down to 2.5e-21 s: once the solution held a NaN no
+  smaller step recovered it. The step before had grown to 0.25-0.5 ns on the slow RC ramp of clkgen's
+  non-overlap delay (fb2 falling). Not cured by rshunt = 1e12, itl4 = 100, trap, trtol = 3, moving the
+  supply ammeter ahead of the decoupling, or a 0.5 ns step limit (each only moved the failure); reltol
+  1e-4 ran 100 ff_cold cycles but had failed at tt before. Fix: the guard now puts breakpoints every
+  0.25 ns from 2 to 9.75 ns after each rising CLK edge (one PWL source repeating each period), which
+  keeps the step small wherever the corners move the ph1 edge. Four of the failed runs (mod_dc at
+  ss_cold +0.5 and ff_cold +0.5 FS, mod_swing at ff_cold -0.8 FS, mod_startup at ss_hot), repeated with
+  it, ended cleanly; the whole sign-off after it is the wider test (README.md, "Results").
+- The bench mod_agree gave no power in the first CI run: ngspice's `write` names a vector that `let`
+  copied from a branch current i(name), and the measurement looked only for name and v(name). Fix:
+  meas.core.column takes i(name) too, with a test of the three spellings.
+- Cost: about 4.4 s of CPU a clock cycle at reltol 1e-4, 3.1 s at 3e-4 (the same bitstream over 221
+  cycles, x1 within 40 uV), against the plan's 0.7 s budget (DR-11). About 480 time points a cycle,
+  clustered in the 10 ns after each CLK edge, 5-6 Newton iterations each, over about 330 PSP devices.
 
 ## benches
 - int1_settle, first run: the integrator's output common mode sat near 0 V and the steps came out
