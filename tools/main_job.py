@@ -39,22 +39,22 @@ def run_dir(bench, sub):
 def main():
     sim("mod_dc", "--at", "u=0.5")
     d = core.read_raw(run_dir("mod_dc", "tt_u_0.5") / "mod.raw")
-    vdd = float(np.mean(d["vdd"]))
-    _, bits = core.bits_at_edges(d["time"], d["dout"], d["clk"], vdd)
+    vdd = float(np.mean(core.column(d, "vdd")))
+    _, bits = core.bits_at_edges(core.column(d, "time"), core.column(d, "dout"), core.column(d, "clk"), vdd)
     print(f"DC +0.5 FS (schematic, tt, mod_dc): mean output {core.dc_mean(bits):+.4f} FS over 200 cycles "
           f"after 20; ones {int(bits[20:220].sum())} of 200")
 
     sim("mod_agree")
     d = core.read_raw(run_dir("mod_agree", "tt") / "mod.raw")
-    t = d["time"]
-    vdd = float(np.mean(d["vdd"]))
-    edges, bits = core.bits_at_edges(t, d["dout"], d["clk"], vdd)
+    t = core.column(d, "time")
+    vdd = float(np.mean(core.column(d, "vdd")))
+    edges, bits = core.bits_at_edges(t, core.column(d, "dout"), core.column(d, "clk"), vdd)
     b = bits[20:532]
     t0, t1 = edges[20], edges[532]
     print(f"-6 dBFS 10 kHz sine (schematic, tt, mod_agree): {b.size} cycles after 20, "
           f"mean {np.mean(2 * b - 1):+.4f} FS, ones {int(b.sum())}, "
-          f"x1 rms {core.rms(t, d['x1'], t0, t1) * 1e3:.1f} mV, x1 peak {core.peak_abs(t, d['x1'], t0, t1) * 1e3:.1f} mV, "
-          f"x2 peak {core.peak_abs(t, d['x2'], t0, t1) * 1e3:.1f} mV")
+          f"x1 rms {core.rms(t, core.column(d, 'x1'), t0, t1) * 1e3:.1f} mV, x1 peak {core.peak_abs(t, core.column(d, 'x1'), t0, t1) * 1e3:.1f} mV, "
+          f"x2 peak {core.peak_abs(t, core.column(d, 'x2'), t0, t1) * 1e3:.1f} mV")
     # the sine that the bitstream carries: least-squares fit at 10 kHz over the record
     n = np.arange(b.size)
     w = 2 * np.pi * 10e3 / 5.12e6
@@ -67,9 +67,9 @@ def main():
     import matplotlib.pyplot as plt
     sel = (t >= t0) & (t <= t1)
     fig, ax = plt.subplots(3, 1, figsize=(7, 5.2), sharex=True)
-    ax[0].plot(t[sel] * 1e6, d["x1"][sel] * 1e3, lw=0.6)
+    ax[0].plot(t[sel] * 1e6, core.column(d, "x1")[sel] * 1e3, lw=0.6)
     ax[0].set_ylabel("x1 (mV)")
-    ax[1].plot(t[sel] * 1e6, d["x2"][sel] * 1e3, lw=0.6, color="C1")
+    ax[1].plot(t[sel] * 1e6, core.column(d, "x2")[sel] * 1e3, lw=0.6, color="C1")
     ax[1].set_ylabel("x2 (mV)")
     te = edges[20:532]
     ax[2].step(te * 1e6, b, where="post", lw=0.4, color="C2")

@@ -93,11 +93,16 @@ Each entry names the block, what failed, why, and what changed. Figures are from
   smaller step recovered it. The step before had grown to 0.25-0.5 ns on the slow RC ramp of clkgen's
   non-overlap delay (fb2 falling). Not cured by rshunt = 1e12, itl4 = 100, trap, trtol = 3, moving the
   supply ammeter ahead of the decoupling, or a 0.5 ns step limit (each only moved the failure); reltol
-  1e-4 ran 100 ff_cold cycles but had failed at tt before. Fix: the guard now puts breakpoints every
-  0.25 ns from 2 to 9.75 ns after each rising CLK edge (one PWL source repeating each period), which
-  keeps the step small wherever the corners move the ph1 edge. Four of the failed runs (mod_dc at
-  ss_cold +0.5 and ff_cold +0.5 FS, mod_swing at ff_cold -0.8 FS, mod_startup at ss_hot), repeated with
-  it, ended cleanly; the whole sign-off after it is the wider test (README.md, "Results").
+  1e-4 ran 100 ff_cold cycles but had failed at tt before. Second fix: breakpoints every 0.25 ns from 2
+  to 9.75 ns after each rising CLK edge. The four failed runs repeated with it ended cleanly, but the
+  next whole sign-off lost mod_agree at tt (4.2 ns after a falling CLK edge, the comparator's decision),
+  mod_dc at ss_hot (6.5 ns after a falling edge, ph2 rising) and 2 of 30 comp_offset samples (the
+  comparator alone, 3.3 ns after its clock rose, while its outputs regenerated): the same NaN wherever a
+  fast edge followed a quiet stretch. comp_res, which runs at a 0.2 ns step limit, never failed; a
+  0.25 ns limit on the whole modulator run cost up to 3 times the CPU time. Fix: breakpoints every
+  0.25 ns for 10 ns after both CLK edges (one PWL source repeating each period, in benches/mod_pins.inc
+  and benches/comp_offset.sp): after each one ngspice steps 0.025 ns and grows from there; a 20-cycle
+  tt run took the same CPU time as with the first guard.
 - The bench mod_agree gave no power in the first CI run: ngspice's `write` names a vector that `let`
   copied from a branch current i(name), and the measurement looked only for name and v(name). Fix:
   meas.core.column takes i(name) too, with a test of the three spellings.
