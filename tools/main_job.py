@@ -18,12 +18,22 @@ CONFIG = "signoff/pelsupplymod.toml"
 RUNS = Path("build/signoff")
 
 
+# Rows whose figure comes from a part not built yet (the model): signoff sim prints them as not measured.
+NOT_BUILT = {"model_agreement"}
+
+
 def sim(bench, *extra):
+    """Run one bench at tt; stop on a simulator error, a missing bench line, or a row left without a
+    value other than those of NOT_BUILT."""
     cmd = ["signoff", "sim", CONFIG, bench, "--corner", "tt", *extra]
     print("$", " ".join(cmd), flush=True)
     r = subprocess.run(cmd, text=True, capture_output=True)
     print(r.stdout, end="")
-    if r.returncode != 0 or "gave no value" in r.stdout or "ngspice:" in r.stdout:
+    lines = r.stdout.splitlines()
+    unmeasured = [l.split()[1].rstrip(",") for l in lines if l.startswith("row ") and "not measured" in l]
+    bad = (not any(l.startswith(f"{bench} tt") for l in lines) or "ngspice:" in r.stdout
+           or any(row not in NOT_BUILT for row in unmeasured))
+    if bad:
         print(r.stderr, end="", file=sys.stderr)
         sys.exit(f"error: signoff sim {bench} failed")
     return r.stdout
@@ -36,16 +46,18 @@ def run_dir(bench, sub):
     return d
 
 
-def main():
-    sim("mod_dc", "--at", "u=0.5")
-    d = core.read_raw(run_dir("mod_dc", "tt_u_0.5") / "mod.raw")
+def report_dc(run):
+    """Mean output of the +0.5 FS DC run in folder `run`."""
+    d = core.read_raw(run / "mod.raw")
     vdd = float(np.mean(core.column(d, "vdd")))
     _, bits = core.bits_at_edges(core.column(d, "time"), core.column(d, "dout"), core.column(d, "clk"), vdd)
     print(f"DC +0.5 FS (schematic, tt, mod_dc): mean output {core.dc_mean(bits):+.4f} FS over 200 cycles "
           f"after 20; ones {int(bits[20:220].sum())} of 200")
 
-    sim("mod_agree")
-    d = core.read_raw(run_dir("mod_agree", "tt") / "mod.raw")
+
+def report_sine(run):
+    """Figures of the -6 dBFS sine run in folder `run`, and docs/img/main_tt.png."""
+    d = core.read_raw(run / "mod.raw")
     t = core.column(d, "time")
     vdd = float(np.mean(core.column(d, "vdd")))
     edges, bits = core.bits_at_edges(t, core.column(d, "dout"), core.column(d, "clk"), vdd)
@@ -81,6 +93,13 @@ def main():
     out.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out, dpi=90)
     print(f"wrote {out}")
+
+
+def main():
+    sim("mod_dc", "--at", "u=0.5")
+    report_dc(run_dir("mod_dc", "tt_u_0.5"))
+    sim("mod_agree")
+    report_sine(run_dir("mod_agree", "tt"))
 
 
 if __name__ == "__main__":

@@ -102,13 +102,18 @@ Each entry names the block, what failed, why, and what changed. Figures are from
   0.25 ns limit on the whole modulator run cost up to 3 times the CPU time. Fix: breakpoints every
   0.25 ns for 10 ns after both CLK edges (one PWL source repeating each period, in benches/mod_pins.inc
   and benches/comp_offset.sp): after each one ngspice steps 0.025 ns and grows from there; a 20-cycle
-  tt run took the same CPU time as with the first guard.
+  tt run took the same CPU time as with the first guard, and every run of the whole sign-off of
+  2026-12-23 (38 modulator runs, 30 comparator samples) ended cleanly.
 - The bench mod_agree gave no power in the first CI run: ngspice's `write` names a vector that `let`
   copied from a branch current i(name), and the measurement looked only for name and v(name). Fix:
   meas.core.column takes i(name) too, with a test of the three spellings.
-- Cost: about 4.4 s of CPU a clock cycle at reltol 1e-4, 3.1 s at 3e-4 (the same bitstream over 221
-  cycles, x1 within 40 uV), against the plan's 0.7 s budget (DR-11). About 480 time points a cycle,
-  clustered in the 10 ns after each CLK edge, 5-6 Newton iterations each, over about 330 PSP devices.
+- The main job (`make`) stopped after its mod_agree run because signoff sim reported the row
+  model_agreement as not measured (its model is not built yet) and the job took any unmeasured row as
+  a failed run. Fix: tools/main_job.py names the rows whose part is not built (NOT_BUILT) and stops on
+  any other unmeasured row, a simulator error or a missing bench line.
+- Cost: about 4.4 s of CPU a clock cycle at reltol 1e-4, 3.1 s at 3e-4 (221-cycle tt mod_dc runs with
+  few others beside them; the same bitstream over 221 cycles, x1 within 40 uV), against the plan's
+  0.7 s budget (DR-11). About 480 time points a cycle, clustered in the 10 ns after each CLK edge, 5-6 Newton iterations each, over about 330 PSP devices.
 
 ## benches
 - int1_settle, first run: the integrator's output common mode sat near 0 V and the steps came out
