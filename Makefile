@@ -1,18 +1,21 @@
 # pelsupplymod: build, main job and tests.
-#   make          netlists, then the main job: the modulator at tt fed DC and a -6 dBFS sine
-#   make test     everything from source, the project's own tests, then signoff on each configuration
-#   make netlists only the leaf-cell netlists (build/xschem/CELL.spice)
+#   make            netlists, layouts and extractions, then the main job (DC and -6 dBFS sine at tt)
+#   make test       everything from source, the project's own tests, then signoff on each configuration
+#   make netlists   only the leaf-cell netlists (build/xschem/CELL.spice)
+#   make layout     the drawn blocks (build/layout/CELL.gds)
+#   make crossings  each block's shortest bench at the corner crossings, outside CI
 
 SHELL := /bin/bash
-CELLS := ota1 ota2 comp clkgen dacgate selgate bias swboot swn swnl swp swt tdiv
+CELLS := ota1 ota2 comp clkgen dacgate selgate bias swboot swn swn2 swn4 swnl swnl2 swp swp4 swt tdiv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PY := build/venv/bin/python
 export PDK := ihp-sg13g2
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+EXTRACTED := build/extracted/ota1.merged.spice build/extracted/int1.merged.spice
 
-.PHONY: all netlists main test unit signoff pending check-env clean venv
+.PHONY: all netlists main test unit signoff pending check-env clean venv crossings
 
 all: netlists main
 
@@ -36,16 +39,21 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym | check-env $(PY)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@ || { echo "error: xschem wrote no netlist for $*" >&2; exit 1; }
 
-main: netlists
+main: netlists $(EXTRACTED)
 	$(PY) tools/main_job.py
 
 unit: $(PY)
 	$(PY) -m unittest discover -s tests -t . -v
 
-# Each configuration runs whole; the pending list is printed after them whatever their verdict, and
+# Each configuration runs whole, side by side (the drawn blocks' short ones beside the long one), each
+# into its own log; the logs and the pending list are printed after them whatever their verdict, and
 # the first failing verdict's status is make's.
-signoff: netlists
-	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || { s=$$?; [ $$rc -ne 0 ] || rc=$$s; }; done; \
+signoff: netlists $(EXTRACTED)
+	@mkdir -p build/logs; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  ( signoff run $$c > build/logs/signoff-$$n.log 2>&1; echo $$? > build/logs/signoff-$$n.rc ) & \
+	done; wait; \
+	rc=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/logs/signoff-$$n.log; \
+	  s=$$(cat build/logs/signoff-$$n.rc 2>/dev/null || echo 2); [ $$rc -ne 0 ] || rc=$$s; done; \
 	$(MAKE) --no-print-directory pending; exit $$rc
 
 pending:
@@ -53,5 +61,69 @@ pending:
 
 test: netlists unit signoff
 
+# Each block's shortest bench at the corner crossings of tools/crossings.toml, outside CI; benches run
+# side by side, the corners of one bench one after another.
+CROSS_BENCHES := ota1_ac ota2_ac int1_settle comp_res clk_gap bias_op tdiv_op sw_ron
+CROSS_CORNERS := ss_cold_hv ff_hot_lv ff_hot_hv ss_cold_rcfast ff_cold_rcslow
+crossings: netlists $(EXTRACTED)
+	@mkdir -p build/crossings
+	@for b in $(CROSS_BENCHES); do \
+	  ( for c in $(CROSS_CORNERS); do signoff sim tools/crossings.toml $$b --corner $$c; done \
+	    > build/crossings/$$b.log 2>&1 ) & \
+	done; wait; cat build/crossings/*.log | grep -E '^[a-z0-9_]+ [a-z_]+: |^row '
+
 clean:
 	rm -rf build
+
+# ---- LAYOUT: OTA1
+# Magic writes ota1.mag and its kit device cells into build/layout/ota1/, where a parent cell finds
+# them (addpath), and the GDS beside it. Magic returns 0 after a script error, so its log is read.
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout layout-png
+layout: build/layout/ota1.gds
+
+build/layout/ota1.gds: layout/ota1.tcl layout/common.tcl | check-env
+	@command -v magic >/dev/null || { echo "error: magic is not on PATH" >&2; exit 2; }
+	rm -rf build/layout/ota1 $@
+	mkdir -p build/layout/ota1
+	cd build/layout/ota1 && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/ota1.tcl </dev/null >magic.log 2>&1
+	@if grep -q "^Error" build/layout/ota1/magic.log || ! grep -q "^ota1: " build/layout/ota1/magic.log; then \
+	  grep -B2 -A12 "^Error" build/layout/ota1/magic.log | grep -v "^\(microns\|lambda\|internal\)" >&2; \
+	  echo "error: layout/ota1.tcl did not finish (build/layout/ota1/magic.log)" >&2; exit 1; fi
+	@test -s build/layout/ota1/ota1.gds || { echo "error: Magic wrote no ota1.gds" >&2; exit 1; }
+	cp build/layout/ota1/ota1.gds $@
+	@grep "^ota1: " build/layout/ota1/magic.log
+
+# The simulated view: Magic's extraction with each device's fingers merged back into one.
+build/extracted/ota1.merged.spice: build/layout/ota1.gds build/xschem/ota1.spice tools/merge_fingers.py | $(PY)
+	signoff extract signoff/ota1.toml -D view= ota1
+	$(PY) tools/merge_fingers.py build/extracted/ota1.spice $@
+
+
+# The pictures in doc/img are made by this rule (generated files, committed with their generator).
+layout-png: doc/img/layout_ota1.png doc/img/layout_int1.png
+doc/img/layout_%.png: build/layout/%.gds tools/layout_png.py
+	@test -n "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE (a Python with the klayout module) is not set" >&2; exit 2; }
+	$(PYTHON_EXE) tools/layout_png.py --width 900 $< $@
+
+# ---- LAYOUT: INT1
+# int1 is drawn around OTA1, read from its GDS.
+layout: build/layout/int1.gds
+
+build/layout/int1.gds: layout/int1.tcl build/layout/ota1.gds | check-env
+	@command -v magic >/dev/null || { echo "error: magic is not on PATH" >&2; exit 2; }
+	rm -rf build/layout/int1 $@
+	mkdir -p build/layout/int1
+	cd build/layout/int1 && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/int1.tcl </dev/null >magic.log 2>&1
+	@if grep -q "^Error" build/layout/int1/magic.log || ! grep -q "^int1: " build/layout/int1/magic.log; then \
+	  grep -B2 -A12 "^Error" build/layout/int1/magic.log | grep -v "^\(microns\|lambda\|internal\)" >&2; \
+	  echo "error: layout/int1.tcl did not finish (build/layout/int1/magic.log)" >&2; exit 1; fi
+	@test -s build/layout/int1/int1.gds || { echo "error: Magic wrote no int1.gds" >&2; exit 1; }
+	cp build/layout/int1/int1.gds $@
+	@grep "^int1: " build/layout/int1/magic.log
+
+build/extracted/int1.merged.spice: build/layout/int1.gds spice/int1.spice $(NETLISTS) tools/merge_fingers.py | $(PY)
+	signoff extract signoff/int1.toml -D view= int1
+	$(PY) tools/merge_fingers.py build/extracted/int1.spice $@
+

@@ -40,18 +40,18 @@ vfin fin 0 0.17
 vfop fop 0 0.52
 vfon fon 0 0.22
 * vcmi load
-xsi1 vcmi pip pa 0 swn m=4
-xsi2 pip fip pb 0 swn m=4
+xsi1 vcmi pip pa 0 swn4
+xsi2 pip fip pb 0 swn4
 cip pip 0 1.875p
-xsi3 vcmi pin pa 0 swn m=4
-xsi4 pin fin pb 0 swn m=4
+xsi3 vcmi pin pa 0 swn4
+xsi4 pin fin pb 0 swn4
 cin pin 0 1.875p
 * vcmo load
-xso1 vcmo pop pa 0 swnl m=2
-xso2 pop fop pb 0 swnl m=2
+xso1 vcmo pop pa 0 swnl2
+xso2 pop fop pb 0 swnl2
 cop pop 0 1.225p
-xso3 vcmo pon pa 0 swnl m=2
-xso4 pon fon pb 0 swnl m=2
+xso3 vcmo pon pa 0 swnl2
+xso4 pon fon pb 0 swnl2
 con pon 0 1.225p
 
 .save v(vcmi) v(vcmo) v(ib1) i(vm1) i(vm2) i(vsup) i(vmc) i(vcms)

@@ -6,8 +6,11 @@ comp_res: comparator resolve time at +-1 mV, driven through the summing network
 * vcmo each cycle (changed while the node is reset), so that the comparator sees +1 mV at one strobe and
 * -1 mV at the next (vid_mv prints the differential input at each strobe). u sits at VCM, x1 at vcmo. Phases from bench sources with 1 ns
 * edges through 50 ohm: ph1 group high for 97.7 ns, the comparator's clk = ph1b (strobe at ph1's fall),
-* en (= ph2d & ready in the modulator) from 22 ns after the strobe to the end of ph2d. The comparator is
-* held in reset until the first strobe (297.7 ns). The post script prints t_ns (the later resolve time over the strobes, from clk rising through
+* en (= ph2d & ready in the modulator) from 25 ns after the strobe to the end of ph2d, so that a decision
+* as slow as the row's 20 ns is still timed before the summing node resets. en is high from the start, so
+* the summing node and the far plates begin at their reset levels. The comparator is held in reset until
+* the first strobe (297.7 ns); its latch starts at q = 0 by .ic, because the operating point of the
+* symmetric latch is otherwise its metastable midpoint. The post script prints t_ns (the later resolve time over the strobes, from clk rising through
 * vdd/2 to q crossing vdd/2 the right way) and qqb_ns (time with q = qb in stretches over 1 ns).
 .include $ROOT/spice/ffsum.spice
 .param ax2 = 2.073m tper = 195.3125n s0 = 297.7n
@@ -37,7 +40,8 @@ vx2n  nx2n 0 pwl(0 {0.35 + 5*ax2} {s0+50n} {0.35 + 5*ax2} {s0+51n} {0.35 - ax2/2
 + {s0+tper+50n} {0.35 - ax2/2} {s0+tper+51n} {0.35 + ax2/2} {s0+2*tper+50n} {0.35 + ax2/2} {s0+2*tper+51n} {0.35 - ax2/2}
 + {s0+3*tper+50n} {0.35 - ax2/2} {s0+3*tper+51n} {0.35 + ax2/2} {s0+4*tper+50n} {0.35 + ax2/2} {s0+4*tper+51n} {0.35 - ax2/2})
 vtmd  ntmd 0 pwl(0 0 {s0+50n} 0 {s0+51n} 1)
-* phases: ph1/ph1d high from 200 ns + k tper for 97.7 / 99.7 ns; clk = ph1b; en from 22 ns after the strobe
+* phases: ph1/ph1d high from 200 ns + k tper for 97.7 / 99.7 ns; clk = ph1b; en from 25 ns after the strobe
+* (high until 195 ns, before the first sampling phase); ph2d rises 2 ns after ph2b falls, as in clkgen
 vph1d  nph1ds 0 pulse(0 {vdd} 200n 1n 1n 98.7n {tper})
 rph1d  nph1ds nph1d 50
 vph1db nph1dbs 0 pulse({vdd} 0 200n 1n 1n 98.7n {tper})
@@ -52,11 +56,11 @@ vex    nex 0 0
 vexb   nexb 0 {vdd}
 vclk   nclks 0 pulse(0 {vdd} 297.7n 1n 1n 96.7n {tper})
 rclk   nclks nclk 50
-ven    nens 0 pulse(0 {vdd} 120n 1n 1n 74n {tper})
+ven    nens 0 pulse({vdd} 0 195n 1n 1n {s0-171n} {tper})
 ren    nens nen 50
-venb   nenbs 0 pulse({vdd} 0 120n 1n 1n 74n {tper})
+venb   nenbs 0 pulse(0 {vdd} 195n 1n 1n {s0-171n} {tper})
 renb   nenbs nenb 50
-vph2d  nph2ds 0 pulse(0 {vdd} 103n 1n 1n 91n {tper})
+vph2d  nph2ds 0 pulse(0 {vdd} 105n 1n 1n 89n {tper})
 rph2d  nph2ds nph2d 50
 vph2b  nph2bs 0 pulse({vdd} 0 103n 1n 1n 89n {tper})
 rph2b  nph2bs nph2b 50
@@ -73,6 +77,7 @@ cl4   ndab 0 100f
 cl5   ndb 0 100f
 cl6   ndbb 0 100f
 cdout ndout 0 10f
+.ic v(nq)=0 v(nqb)={vdd}
 
 .control
 save v(nclk) v(nq) v(nqb) v(nsp) v(nsn) v(ntmd)

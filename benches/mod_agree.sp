@@ -7,7 +7,7 @@ vsup vsup 0 {vdd}
 .include $ROOT/benches/mod_pins.inc
 .control
 save v(nclk) v(ndout) v(nvdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(nrefp) v(nrefn) v(nvcm) v(nib) i(vam_vdd) i(vam_vrefp) i(vam_vrefn) i(vam_vcm) i(vam_ibias)
-tran 2n 104.2u
+tran 5n 104.2u
 rusage time
 let clk = v(nclk)
 let dout = v(ndout)

@@ -8,8 +8,8 @@ vsup vsup 0 {vdd}
 .include $ROOT/benches/mod_pins.inc
 .control
 save v(nclk) v(ndout) v(nvdd) v(nuin) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.sp) v(xdut.sn) v(xdut.ph1) v(xdut.q)
-tran 2n 43.3u
-rusage time
+tran 5n 43.3u
+rusage all
 let clk = v(nclk)
 let dout = v(ndout)
 let vdd = v(nvdd)

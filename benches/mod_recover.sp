@@ -14,7 +14,7 @@ vx0  nx0 0 {x0}
 .ic v(xdut.xint1.xota.ctrl)=0.789 v(xdut.xint2.xota.ctrl)=0.788
 .control
 save v(nclk) v(nvdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-tran 2n 9u
+tran 5n 9u
 rusage time
 let clk = v(nclk)
 let vdd = v(nvdd)

@@ -14,6 +14,9 @@
 *    and a shunt current source at each input, with the virtual grounds' DC from vcmi through a huge
 *    inductor; T = (Tv Ti - 1)/(Tv + Ti + 2), exact with the OTA's input capacitance in place.
 *    wrdata ota_ac.dat: A = vout_diff/vin_diff at the OTA inputs, T = differential loop gain.
+*    Common-mode loop: current injections at ctrl and at the output common mode (section 3b below);
+*    wrdata ota_cm.dat: the two-port impedances z11, z12, z21, z22 from which the post script takes the
+*    loop gain and cm_pm_deg.
 * 4. .noise (estimates): noise_white_nv_est and noise_inband_uv_est, input-referred (section 4 below).
 
 * ---- supplies and bench sources ----
@@ -65,25 +68,33 @@ Izp 0 gp dc 0 ac 0
 Izn 0 gn dc 0 ac 0 180
 * CMFB control node: open (1e15 ohm) in the transient; for the AC analyses it is held at the transient's
 * DC point through 10 Mohm (a larger value loses the node to the gate and switch leakage on it); being a
-* common-mode node, it does not load the differential mode
+* common-mode node, it does not load the differential mode. Lctl opens the hold at every AC frequency,
+* so that the common-mode loop sees ctrl loaded only by the OTA.
 Vctl ctls 0 dc 0.5
-Rctl ctls xota.ctrl 1e15 noisy=0
+Rctl ctls ctlm 1e15 noisy=0
+Lctl ctlm xota.ctrl 1e12
+* common-mode loop: current injection into ctrl and into both outputs (0.5 A each), off unless used
+Icmc 0 xota.ctrl dc 0 ac 0
+Icmp 0 outp dc 0 ac 0
+Icmn 0 outn dc 0 ac 0
 
 xota vdd 0 gp gn outp outn vcmo ib ph1 ph1b ph2 ph2b rst rstb ota1
 
 .control
 * ---- 1. transient ----
-save v(outp) v(outn) v(xota.ctrl) i(vsup)
+save v(outp) v(outn) v(xota.ctrl) v(ib) i(vsup)
 tran 0.25n 2.34375u
 let vocm = (v(outp) + v(outn))/2
 meas tran vctrl_v avg v(xota.ctrl) from=2.1484375u to=2.34375u
 meas tran vocm_v avg vocm from=2.1484375u to=2.34375u
+meas tran vib_v avg v(ib) from=2.1484375u to=2.34375u
 let ivdd = -i(vsup)
 meas tran idd_a avg ivdd from=2.1484375u to=2.34375u
 let idd_ua = idd_a*1e6
 echo "idd_ua = $&idd_ua"
 echo "vctrl_v = $&vctrl_v"
 echo "vocm_v = $&vocm_v"
+echo "vib_v = $&vib_v"
 * ---- 2. AC operating point: the output common mode is open-loop at DC (the CMFB caps pass no DC), so
 * the held source is set within +-0.1 V of the transient's ctrl by 30 bisection steps, until the
 * operating point's output common mode equals the transient's ----
@@ -117,7 +128,7 @@ let vocm_op = (v(outp) + v(outn))/2
 let vctrl_op = v(xota.ctrl)
 echo "AC operating point: ctrl $&vctrl_op V, output common mode $&vocm_op V"
 * ---- 3. AC: voltage injection, then current injection; T from both, A from the first ----
-save v(outp) v(outn) v(gp) v(gn) v(fbp) v(fbn) i(vzp) i(vzn)
+save v(outp) v(outn) v(gp) v(gn) v(fbp) v(fbn) v(xota.ctrl) i(vzp) i(vzn)
 ac dec 20 1k 10g
 alter vzp acmag = 0
 alter vzn acmag = 0
@@ -136,6 +147,25 @@ wrdata ota_ac.dat A T
 let tmag = mag(T)
 meas ac bfu_hz when tmag=1 fall=1
 let const.bfu = bfu_hz
+* ---- 3b. AC, common-mode loop: it closes inside the OTA (Cm from each output to ctrl, ctrl on the
+* output stage's PMOS gates), where no series source can break it. A current into ctrl, then a common-mode
+* current into the outputs, give the two-port between ctrl and the output common mode; the post script
+* takes the loop gain from it as Bode's return difference of the ctrl-to-output transconductance. ----
+alter izp acmag = 0
+alter izn acmag = 0
+alter icmc acmag = 1
+ac dec 20 1k 10g
+alter icmc acmag = 0
+alter icmp acmag = 0.5
+alter icmn acmag = 0.5
+ac dec 20 1k 10g
+let z11 = ac3.v(xota.ctrl)
+let z21 = (ac3.v(outp) + ac3.v(outn))/2
+let z12 = v(xota.ctrl)
+let z22 = (v(outp) + v(outn))/2
+wrdata ota_cm.dat z11 z12 z21 z22
+alter icmp acmag = 0
+alter icmn acmag = 0
 * ---- 4. .noise (estimates): the OTA's input-referred voltage noise, to a series source at inp, with the
 * virtual grounds tied to vcmi for AC (the inductors set to 1 pH), so that the pair's gate-leakage shot
 * noise, a current that the integrator takes in as charge, is not read as OTA voltage noise.

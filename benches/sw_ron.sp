@@ -1,15 +1,20 @@
 sw_ron: every switch cell over its node range, gates driven as in use; Ron x C and int1's path
 * Ron is taken with 10 mV across the switch (dc for the plain cells, transient for swboot, whose
 * gate is bootstrapped: Ron is read at the end of its second on phase, after a full precharge).
-* Instance multipliers are the ones proposed for the levels above:
-*   swboot m=1  int1 input / test-level sampling on Cs1 = 1.1 pF, a over 0.3-0.8 V
-*   swn    m=2  int1 top plate to vcmi while sampling, 1.1 pF, node 0.2-0.3 V
-*   swnl   m=2  int2 sampling of x1 on Cs2 = 0.275 pF, node 0.2-0.55 V
-*   swt    m=1  ffsum input on Cu = 25 fF, node 0.3-0.8 V
-*   swp    m=4  int1 DAC to VREFP, node 0.75-0.85 V; swn m=4, int1 DAC to VREFN, node 0.2-0.3 V
-*   swn    m=4  int1 top plate to the virtual ground while integrating (0.2-0.3 V)
+* The cells are the ones the levels above instantiate:
+*   swboot  int1 input / test-level sampling on Cs1 = 1.1 pF, a over 0.3-0.8 V
+*   swn2  int1 top plate to vcmi while sampling, 1.1 pF, node 0.2-0.3 V
+*   swnl2  int2 sampling of x1 on Cs2 = 0.275 pF, node 0.2-0.55 V
+*   swt  ffsum input on Cu = 25 fF, node 0.3-0.8 V
+*   swp4  int1 DAC to VREFP, node 0.75-0.85 V; swn4, int1 DAC to VREFN, node 0.2-0.3 V
+*   swn4  int1 top plate to the virtual ground while integrating (0.2-0.3 V)
+* and the CMFB switches inside OTA1 and OTA2 (same devices in both), on the CMFB caps Cs (cap_cmim
+* 9 um square in OTA1, 123 fF; 5.5 um square in OTA2, 46 fF): a transmission gate to ctrl or v(ib),
+* swept over 0.45-0.95 V (both sit near 0.60 V at ss_cold and 0.93 V at ff_cold in ota1_ac and ota2_ac),
+* and an NMOS to the output or vcmo (0.2-0.5 V).
 * Prints ronc_<cell>_ns (worst Ron x its C), ronc_ns (worst sampling switch), tau_s1_ns (int1's
-* sampling path, swboot plus top-plate swn, times Cs1), int_path_kohm (worst DAC switch plus
+* sampling path, swboot plus top-plate swn, times Cs1), tau_cm1_ns / tau_cm2_ns (the CMFB cap's
+* path, both of its switches in series, times Cs), int_path_kohm (worst DAC switch plus
 * top-plate switch), and for swboot: the charge injected onto b at turn-off (qinj_lo/hi_fc at
 * 0.425 / 0.675 V), the charge drawn from a each cycle with b settled (qa_lo/hi_fc), the off-state
 * feedthrough a -> b at 5.12 MHz onto 1.1 pF (iso_boot_db) and the leakage b takes with a = 0.8 V,
@@ -23,19 +28,31 @@ vgn gon 0 {vdd}
 vgp goff 0 0
 vn an 0 0.25
 vdn bn an 0.01
-xn an bn gon 0 swn m=2
+xn an bn gon 0 swn2
 vnl anl 0 0.35
 vdnl bnl anl 0.01
-xnl anl bnl gon 0 swnl m=2
+xnl anl bnl gon 0 swnl2
 vt at 0 0.55
 vdt bt at 0.01
-xt at bt gon goff vdd 0 swt m=1
+xt at bt gon goff vdd 0 swt
 vp ap 0 0.8
 vdp bp ap 0.01
-xp ap bp goff vdd swp m=4
+xp ap bp goff vdd swp4
 vn4 an4 0 0.3
 vdn4 bn4 an4 0.01
-xn4 an4 bn4 gon 0 swn m=4
+xn4 an4 bn4 gon 0 swn4
+
+* ---- CMFB switches, drawn as kit devices with the OTAs' sizes
+* xcbn + xcbp stand for the transmission gates Sb1pn/Sb1pp, Sb1nn/Sb1np (Cs to ctrl in ph1) and
+* Sb2pn/Sb2pp, Sb2nn/Sb2np (Cs to v(ib) in ph2) of ota1 and ota2
+vcb acb 0 0.7
+vdcb bcb acb 0.01
+xcbn bcb gon acb 0 sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1    $ as Sb*n: L = 0.5 um for its lower Vth
+xcbp bcb goff acb vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1  $ as Sb*p
+* xca stands for Sa1p/Sa1n (Cs to the outputs in ph1) and Sa2p/Sa2n (Cs to vcmo in ph2)
+vca aca 0 0.35
+vdca bca aca 0.01
+xca bca gon aca 0 sg13_lv_nmos w=0.3u l=0.3u ng=1 m=1     $ as Sa*
 
 * ---- swboot: en / enb complementary, 0.5 ns edges, off first (precharge), then on
 ven en 0 pulse(0 {vdd} 97.65n 0.5n 0.5n 97.15n {tper})
@@ -88,6 +105,12 @@ let rp4 = vecmax(r)
 dc vn4 0.2 0.3 0.005
 let r = -0.01 / i(vdn4)
 let rn4 = vecmax(r)
+dc vcb 0.45 0.95 0.005
+let r = -0.01 / i(vdcb)
+let rcb = vecmax(r)
+dc vca 0.2 0.5 0.005
+let r = -0.01 / i(vdca)
+let rca = vecmax(r)
 * swboot off (en starts low): feedthrough a -> b at the clock frequency
 ac lin 1 5.12meg 5.12meg
 let ftdb = vdb(bi)
@@ -123,8 +146,15 @@ let ronc_n_ns = dc1.rn2 * 1.1p * 1e9
 let ronc_nl_ns = dc2.rnl2 * 0.275p * 1e9
 let ronc_t_ns = dc3.rt1 * 25f * 1e9
 let ronc_p_ns = dc4.rp4 * 1.1p * 1e9
+let rcm = (dc6.rcb + dc7.rca + abs(dc6.rcb - dc7.rca)) / 2
+let ronc_cm1_ns = rcm * 123f * 1e9
+let ronc_cm2_ns = rcm * 46f * 1e9
+let tau_cm1_ns = (dc6.rcb + dc7.rca) * 123f * 1e9
+let tau_cm2_ns = (dc6.rcb + dc7.rca) * 46f * 1e9
 let x = (ronc_boot_ns + ronc_n_ns + abs(ronc_boot_ns - ronc_n_ns)) / 2
 let y = (ronc_nl_ns + ronc_t_ns + abs(ronc_nl_ns - ronc_t_ns)) / 2
+let x = (x + y + abs(x - y)) / 2
+let y = (ronc_cm1_ns + ronc_cm2_ns + abs(ronc_cm1_ns - ronc_cm2_ns)) / 2
 let ronc_ns = (x + y + abs(x - y)) / 2
 let tau_s1_ns = (rbw + dc1.rn2) * 1.1p * 1e9
 let pathp = dc4.rp4 + dc5.rn4
@@ -136,6 +166,8 @@ let ron_nl_kohm = dc2.rnl2 / 1000
 let ron_t_kohm = dc3.rt1 / 1000
 let ron_p_kohm = dc4.rp4 / 1000
 let ron_n4_kohm = dc5.rn4 / 1000
+let ron_cmtg_kohm = dc6.rcb / 1000
+let ron_cmn_kohm = dc7.rca / 1000
 let vgs_boot_v = vgb5 - 0.8
 let qinj_lo_fc = (vq1off - vq1on) * 1.1p * 1e15
 let qinj_hi_fc = (vq2off - vq2on) * 1.1p * 1e15
@@ -147,7 +179,11 @@ echo "ronc_n_ns = $&ronc_n_ns"
 echo "ronc_nl_ns = $&ronc_nl_ns"
 echo "ronc_t_ns = $&ronc_t_ns"
 echo "ronc_p_ns = $&ronc_p_ns"
+echo "ronc_cm1_ns = $&ronc_cm1_ns"
+echo "ronc_cm2_ns = $&ronc_cm2_ns"
 echo "ronc_ns = $&ronc_ns"
+echo "tau_cm1_ns = $&tau_cm1_ns"
+echo "tau_cm2_ns = $&tau_cm2_ns"
 echo "tau_s1_ns = $&tau_s1_ns"
 echo "int_path_kohm = $&int_path_kohm"
 echo "ron_boot_kohm = $&ron_boot_kohm"
@@ -156,6 +192,8 @@ echo "ron_nl_kohm = $&ron_nl_kohm"
 echo "ron_t_kohm = $&ron_t_kohm"
 echo "ron_p_kohm = $&ron_p_kohm"
 echo "ron_n4_kohm = $&ron_n4_kohm"
+echo "ron_cmtg_kohm = $&ron_cmtg_kohm"
+echo "ron_cmn_kohm = $&ron_cmn_kohm"
 echo "vgs_boot_v = $&vgs_boot_v"
 echo "qinj_lo_fc = $&qinj_lo_fc"
 echo "qinj_hi_fc = $&qinj_hi_fc"

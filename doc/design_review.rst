@@ -1,44 +1,209 @@
-Design review of the plan: second round
-=======================================
+Design review
+=============
 
-Three cases found by reading the plan and the specification (nothing simulated at the time), each
-entered here in the project's words with what the project does about it. The first round, DR-1 to
-DR-12, is tabled in ``docs/review.md`` (the project's review table), which also points at the run
-that shows each case below.
+The plan was reviewed before any circuit was drawn (DR-1 to DR-12, and the three cases S-1 to S-3),
+and again after the first whole circuit ran on transistors (DR-13 to DR-22 and the smaller findings
+of that round). Each finding is listed with the case that fails, how bad it is, what the design does
+about it, and the run that covers it. Rows named here are signoff rows of
+``signoff/pelsupplymod.toml`` or of the drawn blocks' configurations. Severity is *high* where a part
+or the sign-off would fail, *medium* where a figure loses its margin or cannot be shown, *low* where
+only cost or clarity suffers. Items not built yet stand in ``signoff/pending``.
 
-1. Test-mode polarity, and test mode never simulated in the loop
-   --------------------------------------------------------------
-   TSEL's polarity was not written down, so an analogue reading (TSEL = 1 crossed, -0.5 FS, about
-   1024 ones) and a logic reading (test_sel = 1 the high level, 3072 ones) could both pass their own
-   checks and fail every good part at test. No transistor run fed the modulator from its test levels,
-   so the test multiplexer and the crossing switches of int1 and ffsum went unsimulated.
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 30 25
 
-   The project fixes TSEL = 0 as +0.5 FS (P side samples tp, N side tn: about 3072 ones in 4096
-   cycles) and TSEL = 1 as -0.5 FS (crossed: about 1024 ones), in ``docs/blocks.md`` and in the
-   schematics. The bench ``mod_test`` runs the whole modulator on transistors with TEST = 1 at both
-   TSEL values at every corner, and the project's row ``test_levels`` holds the signed mean within
-   0.03 FS of +0.5 and -0.5 FS.
-
-2. A change of test_sel inside test mode can leave a stale pass flag
-   ------------------------------------------------------------------
-   If the self-test logic starts a measurement only on entry to test mode, a tester that changes
-   test_sel with test_en held high reads the first level's flag again, and a part that fails the
-   second level ships.
-
-   The rule is now part of the self-test logic's description (``docs/blocks.md``, "Self-test
-   logic"): entry to test mode or any synchronised change of test_sel clears test_pass and restarts
-   the reset, the 64 settling cycles and the count. The logic is not built yet; its bench case (first
-   level passes, second fails, test_en held high) stands in ``signoff/pending``.
-
-3. Nothing resets the modulator at power-up in normal mode
-   --------------------------------------------------------
-   The self-test logic drives RST in the product but pulsed it only on test entry, so at power-up in
-   normal mode the integrators and CMFB capacitors would start from arbitrary charge, a state the
-   start-up row (RST held through the ramp) never covers.
-
-   The rule is now part of the self-test logic's description: mod_rst is high asynchronously while
-   rst_n is low and for at least 4 clock cycles after its release, whatever test_en is. The logic is
-   not built yet; its bench check stands in ``signoff/pending``. On the transistor side, the bench
-   ``mod_recover`` starts the modulator with Ci1 charged to +-0.4 V and RST low and counts the cycles
-   to recover (row ``recovery``), and the summing node is held at vcmi by RST as well as by en, so a
-   node left out of the comparator's range at power-up cannot lock the loop.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering run
+   * - DR-1
+     - The summing node reset to VCMI alone drifts to 0.36-0.46 V in ph1; the PMOS StrongARM at
+       ss_cold, 1.08 V then has almost no overdrive and decides in 50-100 ns.
+     - high
+     - In ph2d each far plate of ffsum resets to its own source's common mode (u to VCM, x1 and x2 to
+       vcmo) and the node to vcmi; 15 fF from each comparator input to clkb against the reset kick.
+     - mod_dc prints sum_cm_v and t_dec_ns; row sum_cm (0.23-0.27 V) at every corner; comp_res drives
+       the comparator through ffsum.
+   * - DR-2
+     - A NAND SR latch after a PMOS StrongARM gives q = qb = 1 through reset, so DOUT is wrong half the
+       cycle and both DAC switches of a side can close.
+     - high
+     - Inverters into the latch, which holds q through reset; ready = NOT(spb.snb + q.qb) gates the
+       DAC with ph2d.
+     - comp_res prints qqb_ns, row comp_latch_hold (0 ns) at ss_hot and ss_cold; mod_dc prints
+       dout_glitches.
+   * - DR-3
+     - Plain NMOS switches on nodes between 0.3 and 0.8 V are subthreshold at ss_cold (Ron x Cs2 of
+       25-90 ns on int2's sampling switch).
+     - high
+     - Every switch on such a node is bootstrapped (swboot) or long-channel, or its node is moved.
+     - sw_ron sweeps every switch cell over its node range at ss_cold; row switch_ronc (<= 12 ns).
+   * - DR-4
+     - 12 ns of Ron x C in the charge-transfer path leaves 0.19 % at 75 ns by itself.
+     - high
+     - DAC and top-plate switches (swp4, swn4) keep the series resistance under 3 kohm at ss_cold.
+     - sw_ron, row int1_path_ron (<= 3 kohm); int1_settle with the real switch cells, row
+       int1_settling.
+   * - DR-5
+     - With a 50 um2 pair, beta falls to 0.72 and linear settling at ss_hot needs about 92 ns.
+     - high
+     - OTA1 at about 146 uA with the pair's capacitance in its beta; int1_settle also opens the
+       integration 23 ns late.
+     - ota1_ac prints beta_fu_mhz at every corner; int1_settle prints err_late_pct.
+   * - DR-6
+     - Cs1 rounded to 1.0 pF spends 53 % of the noise budget, and an in-band .noise integral misses the
+       sampling fold of the OTA's white noise.
+     - high
+     - Cs1 = 1.1 pF; the folded OTA1 noise is printed by ota1_ac (estimates) for the model to inject
+       per sample. OTA1's in-band figure is still over its budget (signoff/pending).
+     - ota1_ac prints noise_white_nv_est and noise_inband_uv_est; the model bench model_sndr follows
+       the model.
+   * - DR-7
+     - TSEL drove nothing, so the -0.5 FS level never existed and the self-test could not pass.
+     - high
+     - tsel crosses the taps at Cs1 and at ffsum's u cap alike (bootstrapped at Cs1).
+     - mod_test at TSEL 0 and 1 at every corner, row test_levels.
+   * - DR-8
+     - Enable switches in series with a 17 kohm string make the test level 3-7 % low at ss_cold.
+     - high
+     - tdiv is always on (>= 100 kohm), with no series switch and cap_cmim on each tap.
+     - tdiv_op at every corner, row tdiv_ratio.
+   * - DR-9
+     - With no offset in the model and only healthy streams in the bench, a doubled window bound still
+       passes.
+     - high
+     - The model carries OTA1 offset (sigma from ota1_offset); the logic bench feeds streams at each
+       bound +-1, all zeros, 2048 ones and all ones.
+     - selftest and logic_tb with the planted bound fault (signoff/pending until the logic exists).
+   * - DR-10
+     - After a supply ramp the OTA inputs have no DC path and the CMFB needs about 24 cycles.
+     - high
+     - RST holds the virtual grounds at vcmi, shorts the integrator outputs and starts the OTAs'
+       reset amplifiers; CMFB Cs/Cm about 0.4.
+     - mod_startup at every corner, row startup; mod_recover from Ci1 at +-0.4 V, row recovery.
+   * - DR-11
+     - A 1024-cycle SNDR on transistors spreads over 8 dB with input phase, and the runs the rows need
+       filled CI.
+     - medium
+     - The typical-corner main row is the DC transfer from -0.8 to +0.8 FS; power comes from one
+       533-cycle sine run; a long transistor SNDR is a make target.
+     - mod_dc (main_tt), mod_agree (power); mod_dc prints cpu_s_cycle.
+   * - DR-12
+     - The ideal-loop SQNR row has about 0.1 dB of margin, so a careless estimator fails an honest
+       model.
+     - medium
+     - 2^18 samples, Blackman-Harris window, DC and +-4 signal bins excluded, eight input bins averaged.
+     - model_ideal (with the model).
+   * - DR-13
+     - The CMFB transmission gates of both OTAs (0.3/0.3 NMOS, 0.5/0.13 PMOS) sit between the
+       thresholds at 1.08 V, ss, -20 C, with tens of ns on the switched cap and no bench measuring them.
+     - medium
+     - Gates widened to NMOS 0.5/0.5 (lower threshold at L = 0.5 um) and PMOS 1/0.13: worst 33 kohm at
+       0.6 V, about 4 ns on Cs.
+     - sw_ron measures them at their nodes' levels, row switch_ronc.
+   * - DR-14
+     - The divider's ratio row reads 2e-9 % by symmetry, while loading, switch charge and mismatch move
+       the loaded ratio by up to about 0.4 %.
+     - medium
+     - The ratio is taken from the loaded circuit and over fixed-seed mismatch; the self-test window
+       takes their sum.
+     - mod_test prints the loaded ratio at both TSEL values; tdiv_op with 30 mismatch samples, row
+       tdiv_ratio_mismatch.
+   * - DR-15
+     - The x1 rms of mod_agree counts every instant, so feed-through during transfers moves it by 1-3 %
+       against a model that holds one value a cycle.
+     - medium
+     - x1 is sampled once a cycle, at the end of the integration phase, in the transistors and the
+       model.
+     - mod_swing and mod_agree.
+   * - DR-16
+     - The settling row's step is made with 0.95/0.15 V references that the circuit never has, so a
+       model fitted to it gets a wrong time constant.
+     - medium
+     - The row keeps its step; int1_settle also makes the largest loop step and a small one at the
+       real references.
+     - int1_settle prints both, for the model's time constant and slew.
+   * - DR-17
+     - 3.1-4.4 s of CPU a cycle alone and 4.6-5.8 s under CI load against 0.7 s planned; CI took
+       5,500 s before any layout, model or logic.
+     - high
+     - Time-step guard at half the breakpoints, TMAX 5 ns, trtol 20 and chgtol 1e-13 in the modulator
+       decks, each kept only with the same bitstream and held x1 as a reltol 1e-4 run. The budget is
+       still missed (signoff/pending, with each attempt in the design notes).
+     - mod_dc prints cpu_s_cycle, points_per_cycle and iterations_per_cycle.
+   * - DR-18
+     - A fault that patches only a drawn block's schematic changes nothing that is simulated once the
+       block's extraction is used.
+     - high
+     - The Miller fault sits on OTA2, which stays schematic; the layout fault patches int1's layout
+       script.
+     - signoff faults: ota2_miller_fifth on ota2_pm; cs1_unit_crossed on int1's lvs.
+   * - DR-19
+     - A plain deck's post script has no block simulations, so mod_agree cannot give the model its
+       parameters.
+     - medium
+     - mod_agree becomes a command bench that lists its cells when the model is built.
+     - mod_agree (with the model).
+   * - DR-20
+     - Magic writes a device a finger, so the extracted int1 has 2.7 times the schematic's devices and
+       the modulator costs about 47 % more a cycle.
+     - medium
+     - The simulated view of a drawn block is the project's own extraction with parallel fingers merged
+       as in the schematic.
+     - Device count of the simulated int1 and mod_dc's cpu_s_cycle with it.
+   * - DR-21
+     - The comparator's 301-strobe ramp costs 56 s a sample, so 200 Monte Carlo samples take 29
+       minutes of CI.
+     - medium
+     - The comparator offset by bisection in one run and OTA1's offset and gain from an operating point
+       and AC (ota1_offset is the DC sweep).
+     - model_mc prints its CPU a sample (with the model).
+   * - DR-22
+     - The modulator runs, the Monte Carlo, a Ci1 fault on the 533-cycle run and the drawn blocks'
+       configurations in series come to about 115 minutes.
+     - high
+     - DR-17, DR-20 and DR-21; the model-moving fault aims at the short selftest bench; the drawn
+       blocks' configurations run beside the main one.
+     - .ci/run prints its wall time.
+   * - Smaller: m=
+     - The levels above carried m= on the project's own switch cells, which ngspice can drop.
+     - medium
+     - Cells of the needed width (swn2, swn4, swnl2, swp4); no m= on an own subcircuit.
+     - sw_ron measures the cells the levels above instantiate.
+   * - Smaller: comp_res reset
+     - The summing node was reset 17.6 ns after the strobe, inside the 20 ns row, so a slow decision
+       could not be measured.
+     - medium
+     - The reset comes after the row's 20 ns.
+     - comp_res, row comp_resolve.
+   * - Smaller: no mismatch
+     - The whole modulator ran without mismatch, so no transistor row saw an untrimmed offset.
+     - medium
+     - A fixed-seed mismatch run of mod_dc at tt beside the mismatch-free rows.
+     - mod_dc with 3 samples at tt, row dc_transfer_mismatch.
+   * - Smaller: CM loops
+     - The common-mode loops of both OTAs are feedback loops whose stability no row showed.
+     - medium
+     - Their phase margin is printed and held.
+     - ota1_ac and ota2_ac print cm_pm_deg, row cm_pm (>= 55 deg at every corner).
+   * - S-1
+     - TSEL's polarity was not written down, so the analog and the logic could each pass their own
+       checks and fail every good part at test.
+     - high
+     - TSEL = 0 is +0.5 FS (about 3072 ones in 4096), TSEL = 1 is -0.5 FS (about 1024), in the block
+       description and the schematics.
+     - mod_test, row test_levels.
+   * - S-2
+     - A change of test_sel with test_en held high leaves the first level's pass flag standing.
+     - high
+     - Entry to test mode or any synchronised change of test_sel clears test_pass and restarts the
+       reset, the settling cycles and the count.
+     - logic_tb case (signoff/pending until the logic exists).
+   * - S-3
+     - Nothing resets the modulator at power-up in normal mode.
+     - high
+     - mod_rst is high while rst_n is low and for at least 4 cycles after, whatever test_en is; the
+       summing node is held at vcmi by RST and by en.
+     - logic_tb check (pending with the logic); mod_recover, row recovery, on transistors.

@@ -16,6 +16,11 @@ from .core import MeasureError
 
 T_CLK = 1 / 5.12e6
 
+# The first integrator is read 1 ns before each rising CLK edge. clkgen ends the integration phase
+# (ph2 falls) 4.4-7.3 ns after that edge starts, so x1 is then at the end of a 90 ns transfer, not yet
+# disturbed by the switching, and this is the one value a cycle that the model holds.
+END_LEAD = 1e-9
+
 
 def _dir():
     d = os.environ.get("SIGNOFF_DIR")
@@ -46,6 +51,15 @@ def ota_ac(d):
     say("pm_deg", pm)
     say("fu_mhz", core.unity_freq(f, A) / 1e6)
     say("beta_fu_mhz", fc / 1e6)
+    cm = core.read_wrdata(d / "ota_cm.dat")
+    z = [core.column(cm, n) for n in ("z11", "z12", "z21", "z22")]
+    if not all(np.iscomplexobj(v) for v in z):
+        raise MeasureError("z11, z12, z21 and z22 must be complex (AC analysis)")
+    T_cm = core.cm_loop_gain(*z)
+    pm_cm, fc_cm = core.cm_phase_margin(core.column(cm, "frequency"), T_cm)
+    say("cm_pm_deg", pm_cm)
+    say("cm_fc_mhz", fc_cm / 1e6)
+    say("cm_gain_db", 20 * np.log10(abs(T_cm[0])))
 
 
 def comp_res(d):
@@ -75,18 +89,19 @@ def comp_offset(d):
 
 
 def int1_settle(d):
-    """Three 0.4 V steps: the first only sets x1; the second with the DAC closing at once, the
-    third with it 23 ns late."""
+    """Six transfers: the first only sets x1; at the row's references the second with the DAC closing
+    at once and the third with it 23 ns late; a short one that sets x1 for the next; at the
+    modulator's references the largest transfer of the loop and a small one."""
     data = core.read_raw(d / "int1_settle.raw")
     t = core.column(data, "time")
     vdd = _vdd_of(data)
     x1 = core.column(data, "x1")
     opens = core.crossings(t, core.column(data, "ph2"), vdd / 2, rising=True)
     dac = core.crossings(t, core.column(data, "dac"), vdd / 2, rising=True)
-    if opens.size != 3 or dac.size != 3:
-        raise MeasureError(f"{opens.size} integration phases and {dac.size} DAC closings; 3 each expected")
+    if opens.size != 6 or dac.size != 6:
+        raise MeasureError(f"{opens.size} integration phases and {dac.size} DAC closings; 6 each expected")
     figs = {}
-    for k, name in ((1, ""), (2, "_late")):
+    for k, name in ((1, ""), (2, "_late"), (4, "_large"), (5, "_small")):
         fin0, fin1 = opens[k] + 480e-9, opens[k] + 560e-9
         e90, step = core.settle_error_pct(t, x1, opens[k], 90e-9, fin0, fin1)
         e75, _ = core.settle_error_pct(t, x1, opens[k], dac[k] - opens[k] + 75e-9, fin0, fin1)
@@ -94,6 +109,10 @@ def int1_settle(d):
         figs["err75" + name + "_pct"] = e75
         figs["step" + name + "_v"] = step
         figs["dac" + name + "_ns"] = (dac[k] - opens[k]) * 1e9
+        if k >= 4:
+            final = core.time_mean(t, x1, fin0, fin1)
+            figs["tau" + name + "_ns"] = core.settle_tau(t, x1, dac[k], fin0, final, step) * 1e9
+            figs["slew" + name + "_v_us"] = core.slew_rate(t, x1, dac[k], fin0, final, step) * 1e-6
     for k, v in figs.items():
         say(k, v)
 
@@ -114,16 +133,34 @@ def _window(edges, settle=20, count=200):
     return edges[settle], edges[settle + count]
 
 
-def _cpu_per_cycle(d, cycles):
+def _run_log(d):
     log = d / "run.log"
     try:
-        text = log.read_text(errors="replace")
+        return log.read_text(errors="replace")
     except OSError as e:
         raise MeasureError(f"cannot read {log}: {e}") from e
-    m = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text)
+
+
+def _rusage(text, label):
+    m = re.findall(re.escape(label) + r" = ([0-9.eE+-]+)", text)
     if not m:
+        raise MeasureError(f"run.log has no '{label}' (the deck must run `rusage all`)")
+    return float(m[-1])
+
+
+def _cpu_per_cycle(d, cycles):
+    text = _run_log(d)
+    if "Total analysis time" not in text:
         raise MeasureError("run.log has no 'Total analysis time' (the deck must run `rusage time`)")
-    return float(m[-1]) / cycles
+    return _rusage(text, "Total analysis time (seconds)") / cycles
+
+
+def _solver_per_cycle(d, cycles):
+    """Accepted and rejected time points and Newton iterations of the transient, a clock cycle."""
+    text = _run_log(d)
+    return {"points_per_cycle": _rusage(text, "Accepted timepoints") / cycles,
+            "rejected_per_cycle": _rusage(text, "Rejected timepoints") / cycles,
+            "iterations_per_cycle": _rusage(text, "Transient iterations") / cycles}
 
 
 def mod_dc(d):
@@ -145,11 +182,13 @@ def mod_dc(d):
     say("dout_glitches", core.dout_glitches(t, core.column(data, "dout"), core.column(data, "clk"),
                                             vdd, t0, t1), "{:d}")
     say("cpu_s_cycle", _cpu_per_cycle(d, edges.size))
+    for name, value in _solver_per_cycle(d, edges.size).items():
+        say(name, value)
 
 
 def mod_swing(d):
-    """x1_peak_v: the largest |x1| that the first integrator holds, read at each rising CLK edge (the
-    end of its integration phase, where the next stages take it) over the 200 cycles after 20.
+    """x1_peak_v: the largest |x1| that the first integrator holds, read once a cycle at the end of
+    its integration phase (END_LEAD before each rising CLK edge) over the 200 cycles after 20.
     x1_excursion_v: the largest |x1| at any instant of those cycles, which adds the feed-through of
     each charge transfer (the reference step on Cs1 reaches the output through Ci1 before OTA1
     answers); it bounds what OTA1's output stage must swing."""
@@ -158,7 +197,7 @@ def mod_swing(d):
     held = edges[20:221]
     for name in ("x1", "x2"):
         x = core.column(data, name)
-        say(f"{name}_peak_v", float(np.max(np.abs(core.sample(t, x, held)))))
+        say(f"{name}_peak_v", float(np.max(np.abs(core.sample_before(t, x, held, END_LEAD)))))
         say(f"{name}_excursion_v", core.peak_abs(t, x, t0, t1))
     say("mean_fs", core.dc_mean(bits))
 
@@ -201,15 +240,25 @@ def mod_agree(d):
     for src in ("vdd", "vrefp", "vrefn", "vcm", "ibias"):
         pairs.append((core.column(data, "v_" + src), core.column(data, "i_" + src)))
     say("power_mw", core.average_power(t, pairs, t0, t1) * 1e3)
-    say("x1_rms_v", core.rms(t, core.column(data, "x1"), t0, t1))
+    held = core.sample_before(t, core.column(data, "x1"), edges[20:532], END_LEAD)
+    say("x1_rms_v", float(np.sqrt(np.mean(held * held))))
     say("cpu_s_cycle", _cpu_per_cycle(d, edges.size))
 
 
 def mod_test(d):
+    """Besides the test level's error, tap_err_pct: the loaded divider's ratio error, from tp - tn at
+    each sampling edge (ph1d falling) of the counted cycles against half the reference at the pins."""
     data, t, vdd, edges, bits = _mod(d)
     lvl = float(np.mean(core.column(data, "lvl")))
     say("mean_fs", core.dc_mean(bits))
     say("err_fs", core.dc_error(bits, lvl))
+    t0, t1 = _window(edges)
+    samples = core.crossings(t, core.column(data, "ph1d"), vdd / 2, rising=False)
+    samples = samples[(samples > t0) & (samples < t1)]
+    if samples.size < 195:
+        raise MeasureError(f"only {samples.size} sampling edges in the 200 counted cycles")
+    say("tap_err_pct", core.tap_ratio_error_pct(t, *(core.column(data, n) for n in ("tp", "tn", "vrefp", "vrefn")),
+                                                samples))
 
 
 BENCHES = {f.__name__: f for f in (ota_ac, comp_res, comp_offset, int1_settle, mod_dc, mod_swing,

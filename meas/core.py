@@ -149,6 +149,30 @@ def time_mean(t, x, t0, t1):
     return float(np.sum(0.5 * (xx[1:] + xx[:-1]) * np.diff(tt)) / (t1 - t0))
 
 
+def sample_before(t, x, edges, lead):
+    """x at `lead` seconds before each edge: the value a stage holds just before an edge ends it."""
+    if not lead > 0:
+        raise MeasureError("the lead before the edges must be positive")
+    edges = np.asarray(edges, float)
+    if edges.size == 0:
+        raise MeasureError("no edges to sample before")
+    return sample(t, x, edges - lead)
+
+
+def tap_ratio_error_pct(t, tp, tn, vrefp, vrefn, at):
+    """Ratio error of a divider whose taps should sit at half the reference, read at the instants
+    `at` (the sampling edges): (mean(tp - tn) - mean(vrefp - vrefn) / 2) / (mean(vrefp - vrefn) / 2),
+    in per cent and signed (negative: the taps are closer together than half the reference)."""
+    at = np.asarray(at, float)
+    if at.size < 10:
+        raise MeasureError(f"only {at.size} sampling edges for the divider's ratio")
+    half = float(np.mean(sample(t, vrefp, at) - sample(t, vrefn, at))) / 2
+    if half <= 0.01:
+        raise MeasureError(f"the reference is {2 * half:g} V: VREFP must lie above VREFN")
+    taps = float(np.mean(sample(t, tp, at) - sample(t, tn, at)))
+    return (taps - half) / half * 100.0
+
+
 # ---- bitstream ----------------------------------------------------------------------------------
 
 def bits_at_edges(t, dout, clk, vdd, guard=0.1):
@@ -209,6 +233,55 @@ def settle_error_pct(t, x, t_open, dt, t_final0, t_final1):
     if abs(step) < 1e-6:
         raise MeasureError("no step at the integration phase")
     return abs(float(sample(t, x, t_open + dt)[0]) - x_fin) / abs(step) * 100.0, step
+
+
+def _uniform(t, x, t0, t1, step):
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError("window lies outside the record")
+    tg = np.arange(t0, t1, step)
+    return tg, np.interp(tg, t, x)
+
+
+def settle_tau(t, x, t_start, t_end, x_final, step, hi=0.2, lo=0.02, grid=0.05e-9):
+    """Time constant of the settling envelope of a step: the least-squares slope of ln E against
+    time, where E(t) is the largest |x - x_final| / |step| from t to t_end (so a ringing response is
+    bounded, not fitted through its zero crossings), from where E falls below hi to where it falls
+    below lo (under that, simulator tolerances show)."""
+    if abs(step) < 1e-6:
+        raise MeasureError("no step to take a time constant from")
+    tg, xg = _uniform(t, x, t_start, t_end, grid)
+    env = np.maximum.accumulate((np.abs(xg - x_final) / abs(step))[::-1])[::-1]
+    below_hi = np.nonzero(env < hi)[0]
+    below_lo = np.nonzero(env < lo)[0]
+    if below_hi.size == 0 or below_lo.size == 0:
+        raise MeasureError(f"the error never stays below {hi:g} and {lo:g} of the step")
+    i0, i1 = below_hi[0], below_lo[0]
+    if i1 - i0 < 10:
+        raise MeasureError("too few points between the two error levels for a time constant")
+    slope = np.polyfit(tg[i0:i1], np.log(env[i0:i1]), 1)[0]
+    if slope >= 0:
+        raise MeasureError("the error does not decay")
+    return float(-1.0 / slope)
+
+
+def slew_rate(t, x, t_start, t_end, x_final, step, window=2e-9, until=0.1, grid=0.05e-9):
+    """Steepest mean slope of x towards x_final over `window`, from t_start until the error first
+    falls below `until` of the step, before t_end (V/s). Feed-through that moves x away from the final value
+    does not count. A linear response gives about step / tau here, so the figure is the slew rate
+    where it is smaller than that, and a lower bound of it otherwise."""
+    if abs(step) < 1e-6:
+        raise MeasureError("no step to take a slew rate from")
+    tg, xg = _uniform(t, x, t_start, t_end, grid)
+    err = np.abs(xg - x_final) / abs(step)
+    inside = np.nonzero(err < until)[0]
+    if inside.size == 0:
+        raise MeasureError(f"the error never falls below {until:g} of the step")
+    n = int(round(window / grid))
+    end = inside[0]
+    if end <= n:
+        raise MeasureError("the step is over within the slope window")
+    slopes = (xg[n:end + 1] - xg[:end + 1 - n]) * np.sign(step) / (n * grid)
+    return float(np.max(slopes))
 
 
 # ---- comparator --------------------------------------------------------------------------------
@@ -322,6 +395,44 @@ def phase_margin(f, T):
     lf = np.log10(f[i:i + 2])
     pc = ph[i] + (ph[i + 1] - ph[i]) * (np.log10(fc) - lf[0]) / (lf[1] - lf[0])
     return float(180.0 + np.degrees(pc)), float(fc)
+
+
+def cm_loop_gain(z11, z12, z21, z22):
+    """Loop gain of a loop that closes inside a block, from the two-port impedances between the node
+    that sets the loop's transconductance (port 1, the CMFB control node) and the node it drives
+    (port 2, the output common mode): T = z12 (z12 - z21) / (z11 z22 - z12^2). This is Bode's
+    return difference det Y / det Y0 - 1, where Y0 has the forward admittance y21 replaced by the
+    reverse y12, so that only the non-reciprocal part of the transfer counts as the amplifier."""
+    z11, z12, z21, z22 = (np.asarray(z, complex) for z in (z11, z12, z21, z22))
+    if not (z11.shape == z12.shape == z21.shape == z22.shape) or z11.size < 2:
+        raise MeasureError("the two-port impedances differ in length or hold fewer than two points")
+    den = z11 * z22 - z12 * z12
+    if np.any(np.abs(den) <= 1e-12 * np.abs(z11 * z22)):
+        raise MeasureError("the two-port is singular (port 1 and port 2 are not independent)")
+    return z12 * (z12 - z21) / den
+
+
+def cm_phase_margin(f, T):
+    """Phase margin (deg) of a common-mode loop gain T. A loop that is positive at low frequency is
+    read as in phase_margin. A loop that is negative there has one right-half-plane pole in its open
+    loop (the output common mode, with the control node held, runs away through the floating virtual
+    grounds and the input pair); it is stable only if |T| > 1 there and its phase rises from 180 deg
+    (one counter-clockwise turn around -1), and its margin is the phase above 180 deg left at the
+    crossover. A phase that falls from 180 deg gives a negative margin."""
+    f = np.asarray(f, float)
+    T = np.asarray(T, complex)
+    ph = np.degrees(np.unwrap(np.angle(T)))
+    if abs(ph[0]) <= 30:
+        return phase_margin(f, T)
+    ph = ph - 360.0 * np.round((ph[0] - 180.0) / 360.0)
+    if abs(ph[0] - 180.0) > 30:
+        raise MeasureError(f"the loop gain is neither positive nor negative at low frequency (phase {ph[0]:.0f} deg)")
+    if abs(T[0]) <= 1:
+        raise MeasureError("the loop gain is negative and below unity at low frequency (positive feedback)")
+    fc, i = _log_cross(f, np.abs(T))
+    lf = np.log10(f[i:i + 2])
+    pc = ph[i] + (ph[i + 1] - ph[i]) * (np.log10(fc) - lf[0]) / (lf[1] - lf[0])
+    return float(pc - 180.0), float(fc)
 
 
 # ---- power --------------------------------------------------------------------------------------

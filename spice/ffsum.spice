@@ -32,30 +32,30 @@ xcu_p  outp fu_p cap_cmim w=4.03u l=4.03u m=1
 xcu_n  outn fu_n cap_cmim w=4.03u l=4.03u m=1
 
 * ---- x1 path: C1 = 8 units = 0.2 pF ----------------------------------------------------------------------
-x1s_p  x1p  f1_p ph1d vss swnl m=1
-x1r_p  f1_p vcmo en   vss swnl m=1
-x1s_n  x1n  f1_n ph1d vss swnl m=1
-x1r_n  f1_n vcmo en   vss swnl m=1
+x1s_p  x1p  f1_p ph1d vss swnl
+x1r_p  f1_p vcmo en   vss swnl
+x1s_n  x1n  f1_n ph1d vss swnl
+x1r_n  f1_n vcmo en   vss swnl
 xc1_p  outp f1_p cap_cmim w=4.03u l=4.03u m=8
 xc1_n  outn f1_n cap_cmim w=4.03u l=4.03u m=8
 
 * ---- x2 path: C2 = 10 units = 0.25 pF --------------------------------------------------------------------
-x2s_p  x2p  f2_p ph1d vss swnl m=1
-x2r_p  f2_p vcmo en   vss swnl m=1
-x2s_n  x2n  f2_n ph1d vss swnl m=1
-x2r_n  f2_n vcmo en   vss swnl m=1
+x2s_p  x2p  f2_p ph1d vss swnl
+x2r_p  f2_p vcmo en   vss swnl
+x2s_n  x2n  f2_n ph1d vss swnl
+x2r_n  f2_n vcmo en   vss swnl
 xc2_p  outp f2_p cap_cmim w=4.03u l=4.03u m=10
 xc2_n  outn f2_n cap_cmim w=4.03u l=4.03u m=10
 
 * ---- summing node reset to vcmi (0.25 V: minimum-length NMOS) --------------------------------------------
-xsr_p  outp vcmi en vss swn m=1
-xsr_n  outn vcmi en vss swn m=1
-xsq_p  outp vcmi rst vss swn m=1
-xsq_n  outn vcmi rst vss swn m=1
-xsg_p  outp gd_p ph2d vss swn m=1
-xsh_p  gd_p vcmi ph2b vss swn m=1
-xsg_n  outn gd_n ph2d vss swn m=1
-xsh_n  gd_n vcmi ph2b vss swn m=1
+xsr_p  outp vcmi en vss swn
+xsr_n  outn vcmi en vss swn
+xsq_p  outp vcmi rst vss swn
+xsq_n  outn vcmi rst vss swn
+xsg_p  outp gd_p ph2d vss swn
+xsh_p  gd_p vcmi ph2b vss swn
+xsg_n  outn gd_n ph2d vss swn
+xsh_n  gd_n vcmi ph2b vss swn
 
 * ---- estimated wire loads ----------------------------------------------------------------------------------
 cw_s_p  outp vss 15f

@@ -12,7 +12,7 @@
 *
 * Capacitors are cap_cmim units of 0.275 pF (13.49 um square: 1.5 fF/um2 x 182 um2 + 40 aF/um x 54 um);
 * MINUS (the Metal5 bottom plate, the larger parasitic) always faces the low-impedance node.
-* Cw* are estimated wire loads (plain capacitors standing for routing, not devices).
+* int1 is drawn (layout/int1.tcl): its extraction is simulated, so this netlist carries no wire loads.
 
 .subckt int1 vdd vss inp inn tp tn vrefp vrefn vcmi vcmo ib
 + ein einb es esb ex exb da dab db dbb
@@ -29,43 +29,34 @@ xtn_n  vdd vss tn  bp_n es  esb  swboot
 xtp_n  vdd vss tp  bp_n ex  exb  swboot
 
 * ---- DAC on the bottom plates: v = +1 (da) takes VREFP to P and VREFN to N ----------------------
-* swp m=4 and swn m=4, with the top-plate swn m=4, keep the integration path under 3 kohm at ss_cold
-* (DR-4: 1.83 kohm in the switch bench sw_ron, which uses these multipliers).
-xrp_p  vrefp bp_p dab vdd swp m=4
-xrn_p  vrefn bp_p db  vss swn m=4
-xrn_n  vrefn bp_n da  vss swn m=4
-xrp_n  vrefp bp_n dbb vdd swp m=4
+* swp4 and swn4, with the top-plate swn4, keep the integration path under 3 kohm at ss_cold
+* (DR-4: 1.83 kohm in the switch bench sw_ron, which measures these cells).
+xrp_p  vrefp bp_p dab vdd swp4
+xrn_p  vrefn bp_p db  vss swn4
+xrn_n  vrefn bp_n da  vss swn4
+xrp_n  vrefp bp_n dbb vdd swp4
 
 * ---- sampling capacitors Cs1 = 4 units = 1.1 pF a side (kT/C at 110 C is half the noise budget) -----
 xcs_p  ts_p bp_p cap_cmim w=13.49u l=13.49u m=4
 xcs_n  ts_n bp_n cap_cmim w=13.49u l=13.49u m=4
 
-* ---- top-plate switches: vcmi in ph1 (m=2: with swboot, tau 2.5 ns at ss_cold), virtual ground in ph2
-* (m=4: the integration path), both at 0.25 V: minimum-length NMOS -------------------------------------
-xs1_p  ts_p vcmi ph1 vss swn m=2
-xs2_p  ts_p vg_p ph2 vss swn m=4
-xs1_n  ts_n vcmi ph1 vss swn m=2
-xs2_n  ts_n vg_n ph2 vss swn m=4
+* ---- top-plate switches: vcmi in ph1 (swn2: with swboot, tau 2.5 ns at ss_cold), virtual ground in ph2
+* (swn4: the integration path), both at 0.25 V: minimum-length NMOS -------------------------------------
+xs1_p  ts_p vcmi ph1 vss swn2
+xs2_p  ts_p vg_p ph2 vss swn4
+xs1_n  ts_n vcmi ph1 vss swn2
+xs2_n  ts_n vg_n ph2 vss swn4
 
 * ---- integrating capacitors Ci1 = 16 units = 4.4 pF a side, bottom plate at the OTA output -----------
 xci_p  vg_p outp cap_cmim w=13.49u l=13.49u m=16
 xci_n  vg_n outn cap_cmim w=13.49u l=13.49u m=16
 
 * ---- reset (DR-10): virtual grounds to vcmi, outputs shorted (no differential charge on Ci1) -------
-xr_p   vg_p vcmi rst vss swn m=1
-xr_n   vg_n vcmi rst vss swn m=1
-xr_o   outp outn rst vss swnl m=2
+xr_p   vg_p vcmi rst vss swn
+xr_n   vg_n vcmi rst vss swn
+xr_o   outp outn rst vss swnl2
 
 * ---- OTA1 --------------------------------------------------------------------------------------------
 xota   vdd vss vg_p vg_n outn outp vcmo ib ph1 ph1b ph2 ph2b rst rstb ota1
 
-* ---- estimated wire loads --------------------------------------------------------------------------
-cw_bp_p bp_p vss 20f
-cw_bp_n bp_n vss 20f
-cw_ts_p ts_p vss 10f
-cw_ts_n ts_n vss 10f
-cw_vg_p vg_p vss 15f
-cw_vg_n vg_n vss 15f
-cw_o_p outp vss 50f
-cw_o_n outn vss 50f
 .ends int1

@@ -14,29 +14,29 @@
 + ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db rst rstb outp outn
 
 * ---- sampling: x1 lies at 0.2-0.5 V (vcmo 0.35 V +- 0.12 V): long-channel NMOS (DR-3, sw_ron) -----
-xsa_p  inp  bp_p ph1d vss swnl m=2
-xsa_n  inn  bp_n ph1d vss swnl m=2
-xsc_p  bp_p vcmo ph2d vss swnl m=2
-xsc_n  bp_n vcmo ph2d vss swnl m=2
+xsa_p  inp  bp_p ph1d vss swnl2
+xsa_n  inn  bp_n ph1d vss swnl2
+xsc_p  bp_p vcmo ph2d vss swnl2
+xsc_n  bp_n vcmo ph2d vss swnl2
 
 * ---- Cs2 = 2 half-units = 0.275 pF a side ------------------------------------------------------------
 xcs_p  ts_p bp_p cap_cmim w=9.52u l=9.52u m=2
 xcs_n  ts_n bp_n cap_cmim w=9.52u l=9.52u m=2
 
 * ---- top-plate switches (0.25 V) --------------------------------------------------------------------
-xs1_p  ts_p vcmi ph1 vss swn m=1
-xs2_p  ts_p vg_p ph2 vss swn m=1
-xs1_n  ts_n vcmi ph1 vss swn m=1
-xs2_n  ts_n vg_n ph2 vss swn m=1
+xs1_p  ts_p vcmi ph1 vss swn
+xs2_p  ts_p vg_p ph2 vss swn
+xs1_n  ts_n vcmi ph1 vss swn
+xs2_n  ts_n vg_n ph2 vss swn
 
 * ---- Ci2 = 5 half-units = 0.69 pF a side, bottom plate at the OTA output -------------------------------
 xci_p  vg_p outp cap_cmim w=9.52u l=9.52u m=5
 xci_n  vg_n outn cap_cmim w=9.52u l=9.52u m=5
 
 * ---- reset ------------------------------------------------------------------------------------------------
-xr_p   vg_p vcmi rst vss swn m=1
-xr_n   vg_n vcmi rst vss swn m=1
-xr_o   outp outn rst vss swnl m=1
+xr_p   vg_p vcmi rst vss swn
+xr_n   vg_n vcmi rst vss swn
+xr_o   outp outn rst vss swnl
 
 * ---- OTA2 ---------------------------------------------------------------------------------------------------
 xota   vdd vss vg_p vg_n outn outp vcmo ib ph1 ph1b ph2 ph2b rst rstb ota2

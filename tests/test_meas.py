@@ -285,6 +285,151 @@ class AC(unittest.TestCase):
             core.phase_margin(f[:100], T[:100])  # never crosses unity in range
 
 
+def cm_two_port(f, gm=1e-3, cm=0.3e-12, cg=1e-12, go=10e-6, cl=2e-12, p2=2 * np.pi * 200e6):
+    """Two-port impedances (z11, z12, z21, z22) of a common-mode loop: ctrl (port 1) with Cg to ground
+    and Cm to the output (port 2); the output has Go and CL to ground and draws gm v(ctrl) with a second
+    pole p2. Returns them with the loop's return ratio for gm, worked out by hand."""
+    s = 2j * np.pi * np.asarray(f, float)
+    g = gm / (1 + s / p2)
+    y11, y12, y21, y22 = s * (cm + cg), -s * cm, g - s * cm, go + s * (cl + cm)
+    det = y11 * y22 - y12 * y21
+    z = (y22 / det, -y12 / det, -y21 / det, y11 / det)
+    return z, s * cm * g / (y11 * y22 - y12 * y12)
+
+
+class CommonModeLoop(unittest.TestCase):
+    def test_return_ratio_known(self):
+        f = np.logspace(3, 10, 1401)
+        z, T_true = cm_two_port(f)
+        T = core.cm_loop_gain(*z)
+        np.testing.assert_allclose(T, T_true, rtol=1e-9)
+        # low-frequency gain: gm/Go times the divider Cm/(Cm + Cg)
+        self.assertAlmostEqual(abs(T[0]), 1e-3 / 10e-6 * 0.3 / 1.3, delta=0.5)
+        pm, fc = core.cm_phase_margin(f, T)
+        pm_ref, fc_ref = core.phase_margin(f, T_true)
+        self.assertAlmostEqual(pm, pm_ref, places=6)
+        from scipy.optimize import brentq
+        s_of = lambda w: cm_two_port([w / 2 / np.pi])[1][0]
+        wc = brentq(lambda w: abs(s_of(w)) - 1, 2 * np.pi * 1e5, 2 * np.pi * 1e10)
+        self.assertAlmostEqual(fc, wc / 2 / np.pi, delta=0.01 * wc / 2 / np.pi)
+        self.assertAlmostEqual(pm, 180 + np.degrees(np.angle(s_of(wc))), delta=0.3)
+
+    def test_ports_swapped_or_garbled(self):
+        f = np.logspace(3, 10, 701)
+        z11, z12, z21, z22 = cm_two_port(f)[0]
+        T = core.cm_loop_gain(z11, z12, z21, z22)
+        # the forward and reverse transfers swapped: a different loop, which must not pass as this one
+        try:
+            pm_swapped = core.cm_phase_margin(f, core.cm_loop_gain(z11, z21, z12, z22))[0]
+        except MeasureError:
+            pm_swapped = None
+        self.assertTrue(pm_swapped is None or abs(pm_swapped - core.cm_phase_margin(f, T)[0]) > 10)
+        with self.assertRaises(MeasureError):
+            core.cm_loop_gain(z11, z12, z21[:-1], z22)
+        with self.assertRaises(MeasureError):
+            core.cm_loop_gain(z11, z11, z21, z11)   # z11 z22 = z12^2: no two-port
+
+    def test_negative_loop_with_unstable_open_loop(self):
+        f = np.logspace(3, 10, 1401)
+        s = 2j * np.pi * f
+        p, p2 = 2 * np.pi * 300e3, 2 * np.pi * 50e6
+        # T = -K/((1 - s/p)(1 + s/p2)): phase rises from 180 deg, one turn around -1, stable
+        T = -30 / ((1 - s / p) * (1 + s / p2))
+        pm, fc = core.cm_phase_margin(f, T)
+        wc = 2 * np.pi * fc
+        self.assertAlmostEqual(abs(30 / ((1 - 1j * wc / p) * (1 + 1j * wc / p2))), 1.0, delta=0.01)
+        self.assertAlmostEqual(pm, np.degrees(np.arctan(wc / p) - np.arctan(wc / p2)), delta=0.3)
+        # the same gain with a left-half-plane pole: phase falls from 180 deg, unstable, negative margin
+        pm_bad, _ = core.cm_phase_margin(f, -30 / ((1 + s / p) * (1 + s / p2)))
+        self.assertLess(pm_bad, 0)
+        with self.assertRaises(MeasureError):
+            core.cm_phase_margin(f, -0.5 / ((1 - s / p) * (1 + s / p2)))   # positive feedback below unity
+        with self.assertRaises(MeasureError):
+            core.cm_phase_margin(f, 1j * T)   # neither sign at low frequency
+
+
+class StepResponse(unittest.TestCase):
+    def test_tau_known_and_ringing(self):
+        t = uneven_grid(0, 600e-9, 20000)
+        t0 = 100e-9
+        for step in (0.02, -0.225):
+            for tau in (8e-9, 16e-9):
+                x = 0.1 + np.where(t > t0, step * (1 - np.exp(-(t - t0) / tau)), 0.0)
+                self.assertAlmostEqual(core.settle_tau(t, x, t0, 500e-9, 0.1 + step, step), tau, delta=0.02 * tau)
+            # a ringing response: the envelope's time constant (a little high, as the envelope steps from
+            # peak to peak), not a fit through its zero crossings
+            ring = 0.1 + np.where(t > t0, step * (1 - np.exp(-(t - t0) / 8e-9) * np.cos(2 * np.pi * (t - t0) / 20e-9)), 0.0)
+            self.assertAlmostEqual(core.settle_tau(t, ring, t0, 500e-9, 0.1 + step, step), 8.6e-9, delta=0.6e-9)
+        with self.assertRaises(MeasureError):
+            core.settle_tau(t, np.full_like(t, 0.1), t0, 500e-9, 0.1, 0.0)
+        with self.assertRaises(MeasureError):   # never settles in the window
+            core.settle_tau(t, 0.1 + 0.2 * (t > t0) * (t - t0) / 500e-9, t0, 500e-9, 0.3, 0.2)
+
+    def test_slew_known_with_feedthrough(self):
+        t = uneven_grid(0, 600e-9, 30000)
+        t0, sr = 100e-9, 50e6     # 50 V/us
+        for step in (0.3, -0.3):
+            sign = np.sign(step)
+            dt = t - t0
+            # feed-through away from the final value (0.05 V in 0.5 ns, far steeper than the slew),
+            # back at the slew rate, slewing to 80 % of the step, then a 4 ns exponential tail
+            x = np.zeros_like(t)
+            x = np.where(dt > 0, -sign * 0.05 * np.minimum(dt / 0.5e-9, 1.0), x)
+            t_ramp = 0.5e-9 + (0.05 + 0.8 * abs(step)) / sr
+            ramp = -sign * 0.05 + sign * sr * (dt - 0.5e-9)
+            x = np.where(dt > 0.5e-9, ramp, x)
+            tail = 0.8 * step + 0.2 * step * (1 - np.exp(-(dt - t_ramp) / 4e-9))
+            x = np.where(dt > t_ramp, tail, x)
+            self.assertAlmostEqual(core.slew_rate(t, x, t0, 500e-9, step, step), sr, delta=0.02 * sr)
+        with self.assertRaises(MeasureError):
+            core.slew_rate(t, np.zeros_like(t), t0, 500e-9, 0.0, 0.0)
+
+
+class HeldSamples(unittest.TestCase):
+    def test_end_of_integration(self):
+        # CLK rises at 10 ns + kT; x moves to v_k while CLK is low (the transfer) and holds it up to the
+        # rising edge, then spikes by 0.5 V from 1 to 6 ns after the edge starts (the next phase's
+        # switching); the held values must come out, spikes aside
+        n = 30
+        t = uneven_grid(0, (n + 1) * T, 1000 * (n + 1), seed=9)
+        clk = clock(t, delay=10e-9)
+        edges = core.crossings(t, clk, VDD / 2, rising=True)
+        v = 0.2 * np.sin(np.arange(n + 2) * 0.7)
+        k = np.clip(np.floor((t - 10e-9 - T / 2) / T).astype(int) + 1, 0, n + 1)
+        phase = np.mod(t - 10e-9, T)
+        x = v[k] + 0.5 * ((phase > 1e-9) & (phase < 6e-9))
+        got = core.sample_before(t, x, edges[1:n], 1e-9)
+        np.testing.assert_allclose(got, v[1:n], atol=1e-9)
+        self.assertFalse(np.allclose(core.sample_before(t, x, edges[1:n] - T / 2, 1e-9), v[1:n], atol=1e-3))
+        self.assertLess(np.max(np.abs(got)), 0.25)            # the spikes are not read
+        late = core.sample(t, x, edges[1:n] + 2e-9)
+        self.assertGreater(np.max(np.abs(late)), 0.5)         # just after the edge they would be
+        with self.assertRaises(MeasureError):
+            core.sample_before(t, x, edges, 0.0)
+        with self.assertRaises(MeasureError):
+            core.sample_before(t, x, [], 1e-9)
+
+    def test_tap_ratio(self):
+        # taps 0.4 % short of half the reference from 10 ns after ph1d rises to 10 ns after it falls,
+        # and 1 % long otherwise: the falling edge must read the first
+        n = 40
+        t = uneven_grid(0, n * T, 100 * n, seed=4)
+        ph1d = clock(t, delay=5e-9)
+        phase = np.mod(t - 5e-9, T)
+        short = (phase > 10e-9) & (phase < T / 2 + 10e-9)
+        vrefp, vrefn = np.full_like(t, 0.8), np.full_like(t, 0.3)
+        tn = np.full_like(t, 0.425)
+        tp = tn + np.where(short, 0.25 * (1 - 0.004), 0.25 * 1.01)
+        falls = core.crossings(t, ph1d, VDD / 2, rising=False)
+        rises = core.crossings(t, ph1d, VDD / 2, rising=True)
+        self.assertAlmostEqual(core.tap_ratio_error_pct(t, tp, tn, vrefp, vrefn, falls), -0.4, places=6)
+        self.assertAlmostEqual(core.tap_ratio_error_pct(t, tp, tn, vrefp, vrefn, rises), 1.0, places=6)
+        with self.assertRaises(MeasureError):
+            core.tap_ratio_error_pct(t, tp, tn, vrefn, vrefp, falls)   # references swapped
+        with self.assertRaises(MeasureError):
+            core.tap_ratio_error_pct(t, tp, tn, vrefp, vrefn, falls[:5])
+
+
 class Power(unittest.TestCase):
     def test_average_power(self):
         t = uneven_grid(0, 10 * T, 5000)
@@ -348,11 +493,79 @@ class PostScripts(unittest.TestCase):
     def test_missing_input_fails(self):
         with tempfile.TemporaryDirectory() as tmp:
             env = dict(os.environ, SIGNOFF_DIR=tmp, SIGNOFF_VDD="1.2")
-            for bench in ("ota_ac", "comp_res", "mod_dc", "mod_agree"):
+            for bench in ("ota_ac", "comp_res", "int1_settle", "mod_dc", "mod_swing", "mod_agree", "mod_test"):
                 r = subprocess.run([sys.executable, "-m", "meas", bench], cwd=ROOT, env=env,
                                    capture_output=True, text=True)
                 self.assertEqual(r.returncode, 1, bench)
                 self.assertNotIn(" = ", r.stdout)
+
+    def modulator_record(self, tmp, cycles):
+        """A modulator-like mod.raw: CLK rising at 10 ns + kT, DOUT alternating, x1 and x2 holding
+        v_k from mid-cycle to the rising edge with a 0.4 V spike 3-8 ns after it, ph1d falling 100 ns
+        after CLK rises, tdiv's taps 0.3 % short of half the reference, supply and sources."""
+        t = uneven_grid(0, (cycles + 1) * T, 300 * (cycles + 1), seed=11)
+        clk = clock(t, delay=10e-9)
+        k = np.clip(np.floor((t - 10e-9 - T / 2) / T).astype(int) + 1, 0, cycles + 1)
+        v = 0.25 * np.sin(np.arange(cycles + 2) * 0.37)
+        phase = np.mod(t - 10e-9, T)
+        spike = 0.4 * ((phase > 3e-9) & (phase < 8e-9))
+        dout = VDD * (np.mod(np.floor((t - 10e-9 - T / 2) / T), 2) == 0)
+        ph1d = VDD * ((phase > 2e-9) & (phase < 100e-9))
+        ones = np.ones_like(t)
+        cols = {"time": t, "clk": clk, "dout": dout, "vdd": VDD * ones, "x1": v[k] + spike, "x2": -v[k] + spike,
+                "lvl": 0.0 * ones, "uin": 0.0 * ones, "ph1d": ph1d, "tp": 0.675 - 0.25 * 0.0015 * ones,
+                "tn": 0.425 + 0.25 * 0.0015 * ones, "vrefp": 0.8 * ones, "vrefn": 0.3 * ones}
+        for src in ("vdd", "vrefp", "vrefn", "vcm", "ibias"):
+            cols["v_" + src] = ones
+            cols["i_" + src] = 1e-4 * ones
+        head = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+                f"No. Variables: {len(cols)}", f"No. Points: {t.size}", "Variables:"]
+        head += [f"\t{i}\t{nm}\tvoltage" for i, nm in enumerate(cols)]
+        body = np.column_stack(list(cols.values())).astype("<f8").tobytes()
+        (Path(tmp) / "mod.raw").write_bytes(("\n".join(head) + "\nBinary:\n").encode() + body)
+        (Path(tmp) / "run.log").write_text(f"Total analysis time (seconds) = {2.0 * cycles}\n"
+                                            f"Transient iterations = {1500 * cycles}\n"
+                                            f"Accepted timepoints = {400 * cycles}\n"
+                                            f"Rejected timepoints = {30 * cycles}\n")
+        return t, k, v
+
+    def run_post(self, bench, tmp):
+        r = subprocess.run([sys.executable, "-m", "meas", bench], cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=tmp),
+                           capture_output=True, text=True)
+        self.assertEqual(r.returncode, 0, r.stderr)
+        return {k: float(v) for k, v in (ln.split(" = ") for ln in r.stdout.splitlines())}
+
+    def test_held_x1_in_posts(self):
+        with tempfile.TemporaryDirectory() as tmp:
+            t, k, v = self.modulator_record(tmp, 540)
+            figs = self.run_post("mod_agree", tmp)
+            # one sample a cycle at the end of the transfer (cycles 20 to 531), spikes left out
+            self.assertAlmostEqual(figs["x1_rms_v"], float(np.sqrt(np.mean(v[20:532] ** 2))), delta=1e-5)
+            figs = self.run_post("mod_swing", tmp)
+            self.assertAlmostEqual(figs["x1_peak_v"], float(np.max(np.abs(v[20:221]))), delta=1e-5)
+            self.assertAlmostEqual(figs["x2_peak_v"], float(np.max(np.abs(v[20:221]))), delta=1e-5)
+            self.assertGreater(figs["x1_excursion_v"], figs["x1_peak_v"] + 0.3)
+            figs = self.run_post("mod_test", tmp)
+            self.assertAlmostEqual(figs["tap_err_pct"], -0.3, delta=1e-6)
+            self.assertAlmostEqual(figs["mean_fs"], 0.0, delta=0.011)
+
+    def test_solver_figures_per_cycle(self):
+        from meas import __main__ as posts
+        with tempfile.TemporaryDirectory() as tmp:
+            log = Path(tmp) / "run.log"
+            log.write_text("Total analysis time (seconds) = 460\nTransient iterations = 345000\n"
+                           "Accepted timepoints = 92000\nRejected timepoints = 6900\n")
+            figs = posts._solver_per_cycle(Path(tmp), 230)
+            self.assertEqual(figs, {"points_per_cycle": 400.0, "rejected_per_cycle": 30.0,
+                                    "iterations_per_cycle": 1500.0})
+            self.assertEqual(posts._cpu_per_cycle(Path(tmp), 230), 2.0)
+            # a deck left at `rusage time` has no solver lines; a missing log fails too
+            log.write_text("Total analysis time (seconds) = 460\n")
+            with self.assertRaises(MeasureError):
+                posts._solver_per_cycle(Path(tmp), 230)
+            log.unlink()
+            with self.assertRaises(MeasureError):
+                posts._cpu_per_cycle(Path(tmp), 230)
 
     def test_ota_ac_known(self):
         with tempfile.TemporaryDirectory() as tmp:
@@ -367,10 +580,22 @@ class PostScripts(unittest.TestCase):
             env = dict(os.environ, SIGNOFF_DIR=tmp)
             r = subprocess.run([sys.executable, "-m", "meas", "ota_ac"], cwd=ROOT, env=env,
                                capture_output=True, text=True)
+            self.assertEqual(r.returncode, 1)   # the common-mode file is missing
+            fc = np.logspace(3, 10, 701)
+            z, T_cm = cm_two_port(fc)
+            with open(Path(tmp) / "ota_cm.dat", "w") as fh:
+                fh.write(" frequency" + "".join(f" {n} {n}" for n in ("z11", "z12", "z21", "z22")) + "\n")
+                for k in range(fc.size):
+                    fh.write(f" {fc[k]:.10e}" + "".join(f" {v[k].real:.10e} {v[k].imag:.10e}" for v in z) + "\n")
+            r = subprocess.run([sys.executable, "-m", "meas", "ota_ac"], cwd=ROOT, env=env,
+                               capture_output=True, text=True)
             self.assertEqual(r.returncode, 0, r.stderr)
             figs = dict(ln.split(" = ") for ln in r.stdout.splitlines())
             self.assertAlmostEqual(float(figs["gain_db"]), 66.02, delta=0.05)
             self.assertAlmostEqual(float(figs["beta_fu_mhz"]), 20.0, delta=1.5)
+            pm_ref, fc_ref = core.phase_margin(fc, T_cm)
+            self.assertAlmostEqual(float(figs["cm_pm_deg"]), pm_ref, delta=0.05)
+            self.assertAlmostEqual(float(figs["cm_fc_mhz"]), fc_ref / 1e6, delta=0.01 * fc_ref / 1e6)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Check that each netlisted leaf cell has the port order that docs/blocks.md fixes.
+"""Check that each netlisted leaf cell has the port order that doc/blocks.md fixes.
 
 The levels above the leaf cells are hand-written SPICE that connects by position, so a port
 moved in a schematic would silently rewire the modulator. Usage: check_ports.py CELL [CELL ...]
@@ -14,7 +14,7 @@ def documented_ports(doc_text):
     ports = {}
     section = doc_text.split("## Leaf cells", 1)
     if len(section) < 2:
-        raise ValueError("docs/blocks.md has no '## Leaf cells' section")
+        raise ValueError("doc/blocks.md has no '## Leaf cells' section")
     body = section[1].split("\n## ", 1)[0]
     for line in body.splitlines():
         cols = [c.strip() for c in line.strip().strip("|").split("|")]
@@ -42,12 +42,12 @@ def netlist_ports(text, cell):
 
 
 def main(cells):
-    doc = documented_ports(Path("docs/blocks.md").read_text())
+    doc = documented_ports(Path("doc/blocks.md").read_text())
     bad = 0
     for cell in cells:
         path = Path("build/xschem") / f"{cell}.spice"
         if cell not in doc:
-            print(f"error: {cell} is not in the leaf-cell table of docs/blocks.md")
+            print(f"error: {cell} is not in the leaf-cell table of doc/blocks.md")
             bad += 1
             continue
         if not path.is_file():
@@ -56,11 +56,11 @@ def main(cells):
             continue
         got = netlist_ports(path.read_text(), cell)
         if got != doc[cell]:
-            print(f"error: {cell} ports {' '.join(got)}; docs/blocks.md fixes {' '.join(doc[cell])}")
+            print(f"error: {cell} ports {' '.join(got)}; doc/blocks.md fixes {' '.join(doc[cell])}")
             bad += 1
     if bad:
         sys.exit(1)
-    print(f"ports of {len(cells)} cells agree with docs/blocks.md")
+    print(f"ports of {len(cells)} cells agree with doc/blocks.md")
 
 
 if __name__ == "__main__":

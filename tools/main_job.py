@@ -1,12 +1,14 @@
 """The main job of pelsupplymod (`make`): the modulator on transistors at the typical corner, fed a
 DC input of +0.5 FS and a -6 dBFS 10 kHz sine.
 
-Runs the benches mod_dc (u = +0.5) and mod_agree through `signoff sim` (schematic, tt), prints the mean
-output and the bitstream's figures, and writes docs/img/main_tt.png (integrator outputs and DOUT of
-the sine run). That PNG is a generated file: this script is its generator.
+Runs the benches mod_dc (u = +0.5) and mod_agree side by side through `signoff sim` (transistors, tt:
+the drawn blocks as extracted, the rest as schematics), prints the mean output and the bitstream's
+figures, and writes doc/img/main_tt.png (integrator outputs and DOUT of the sine run). That PNG is a
+generated file: this script is its generator.
 """
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -22,21 +24,33 @@ RUNS = Path("build/signoff")
 NOT_BUILT = {"model_agreement"}
 
 
-def sim(bench, *extra):
-    """Run one bench at tt; stop on a simulator error, a missing bench line, or a row left without a
-    value other than those of NOT_BUILT."""
+def start(bench, *extra):
     cmd = ["signoff", "sim", CONFIG, bench, "--corner", "tt", *extra]
     print("$", " ".join(cmd), flush=True)
-    r = subprocess.run(cmd, text=True, capture_output=True)
-    print(r.stdout, end="")
-    lines = r.stdout.splitlines()
-    unmeasured = [l.split()[1].rstrip(",") for l in lines if l.startswith("row ") and "not measured" in l]
-    bad = (not any(l.startswith(f"{bench} tt") for l in lines) or "ngspice:" in r.stdout
-           or any(row not in NOT_BUILT for row in unmeasured))
-    if bad:
-        print(r.stderr, end="", file=sys.stderr)
-        sys.exit(f"error: signoff sim {bench} failed")
-    return r.stdout
+    return bench, subprocess.Popen(cmd, text=True, stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+
+
+def wait_all(runs, every=60):
+    """Wait for the runs, printing progress every `every` seconds; stop on a simulator error, a missing
+    bench line, or a row left without a value other than those of NOT_BUILT."""
+    t0 = time.monotonic()
+    report_at = every
+    while any(p.poll() is None for _, p in runs):
+        time.sleep(2)
+        if time.monotonic() - t0 >= report_at:
+            busy = [b for b, p in runs if p.poll() is None]
+            print(f"  {report_at:5d} s: running {', '.join(busy)}", flush=True)
+            report_at += every
+    for bench, p in runs:
+        out, err = p.communicate()
+        print(out, end="")
+        lines = out.splitlines()
+        unmeasured = [l.split()[1].rstrip(",") for l in lines if l.startswith("row ") and "not measured" in l]
+        bad = (not any(l.startswith(f"{bench} tt") for l in lines) or "ngspice:" in out
+               or any(row not in NOT_BUILT for row in unmeasured))
+        if bad:
+            print(err, end="", file=sys.stderr)
+            sys.exit(f"error: signoff sim {bench} failed")
 
 
 def run_dir(bench, sub):
@@ -51,19 +65,19 @@ def report_dc(run):
     d = core.read_raw(run / "mod.raw")
     vdd = float(np.mean(core.column(d, "vdd")))
     _, bits = core.bits_at_edges(core.column(d, "time"), core.column(d, "dout"), core.column(d, "clk"), vdd)
-    print(f"DC +0.5 FS (schematic, tt, mod_dc): mean output {core.dc_mean(bits):+.4f} FS over 200 cycles "
+    print(f"DC +0.5 FS (transistors, tt, mod_dc): mean output {core.dc_mean(bits):+.4f} FS over 200 cycles "
           f"after 20; ones {int(bits[20:220].sum())} of 200")
 
 
 def report_sine(run):
-    """Figures of the -6 dBFS sine run in folder `run`, and docs/img/main_tt.png."""
+    """Figures of the -6 dBFS sine run in folder `run`, and doc/img/main_tt.png."""
     d = core.read_raw(run / "mod.raw")
     t = core.column(d, "time")
     vdd = float(np.mean(core.column(d, "vdd")))
     edges, bits = core.bits_at_edges(t, core.column(d, "dout"), core.column(d, "clk"), vdd)
     b = bits[20:532]
     t0, t1 = edges[20], edges[532]
-    print(f"-6 dBFS 10 kHz sine (schematic, tt, mod_agree): {b.size} cycles after 20, "
+    print(f"-6 dBFS 10 kHz sine (transistors, tt, mod_agree): {b.size} cycles after 20, "
           f"mean {np.mean(2 * b - 1):+.4f} FS, ones {int(b.sum())}, "
           f"x1 rms {core.rms(t, core.column(d, 'x1'), t0, t1) * 1e3:.1f} mV, x1 peak {core.peak_abs(t, core.column(d, 'x1'), t0, t1) * 1e3:.1f} mV, "
           f"x2 peak {core.peak_abs(t, core.column(d, 'x2'), t0, t1) * 1e3:.1f} mV")
@@ -87,18 +101,17 @@ def report_sine(run):
     ax[2].step(te * 1e6, b, where="post", lw=0.4, color="C2")
     ax[2].set_ylabel("DOUT")
     ax[2].set_xlabel("time (us)")
-    ax[0].set_title("pelsupplymod, schematic, tt: -6 dBFS 10 kHz sine (bench mod_agree)", fontsize=9)
+    ax[0].set_title("pelsupplymod, transistors (OTA1 extracted), tt: -6 dBFS 10 kHz sine (bench mod_agree)", fontsize=9)
     fig.tight_layout()
-    out = Path("docs/img/main_tt.png")
+    out = Path("doc/img/main_tt.png")
     out.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out, dpi=90)
     print(f"wrote {out}")
 
 
 def main():
-    sim("mod_dc", "--at", "u=0.5")
+    wait_all([start("mod_dc", "--at", "u=0.5"), start("mod_agree")])
     report_dc(run_dir("mod_dc", "tt_u_0.5"))
-    sim("mod_agree")
     report_sine(run_dir("mod_agree", "tt"))
 
 

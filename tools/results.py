@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Write the results tables of README.md and docs/datasheet.md from a whole sign-off run.
+"""Write the results tables of README.md and doc/datasheet.md from a whole sign-off run.
 
-Reads what `signoff run signoff/pelsupplymod.toml` left in build/signoff/pelsupplymod/ (report.json,
-spec/table.md, spec/values.csv) and the benches of each row in signoff/*.toml, and replaces the text
+Reads what `signoff run signoff/NAME.toml` left in build/signoff/NAME/ (report.json, spec/table.md,
+spec/values.csv) for the main configuration and each drawn block's, and the rows of each
+configuration, and replaces the text
 between the markers `<!-- results:begin -->` and `<!-- results:end -->` (README.md) and
-`<!-- corners:begin -->` / `<!-- corners:end -->` (docs/datasheet.md). Stops with an error when an
+`<!-- corners:begin -->` / `<!-- corners:end -->` (doc/datasheet.md). Stops with an error when an
 input is missing or a line of it can't be read; it never writes a table from part of a run.
 
     build/venv/bin/python tools/results.py "signoff run of 2026-12-23"
@@ -17,17 +18,25 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RUN = ROOT / "build/signoff/pelsupplymod"
+MAIN = "pelsupplymod"
 
 
 class ResultsError(Exception):
     pass
 
 
-def rows_of_config():
+def configs():
+    """The main configuration first, then the drawn blocks' (every signoff/NAME.toml)."""
+    names = sorted(p.stem for p in (ROOT / "signoff").glob("*.toml") if not p.name.endswith(".limits.toml"))
+    if MAIN not in names:
+        raise ResultsError(f"signoff/{MAIN}.toml is missing")
+    return [MAIN] + [n for n in names if n != MAIN]
+
+
+def rows_of_config(config):
     """{row: (figure, stretch)} from the limits file and the project's configuration, in order."""
     rows = {}
-    for name in ("signoff/pelsupplymod.limits.toml", "signoff/pelsupplymod.toml"):
+    for name in (f"signoff/{config}.limits.toml", f"signoff/{config}.toml"):
         data = tomllib.loads((ROOT / name).read_text())
         for spec in data.get("spec", []):
             rows[spec["name"]] = (spec["figure"], bool(spec.get("stretch", False)))
@@ -80,67 +89,88 @@ def replace_between(text, begin, end, body, path):
     return pat.sub(lambda _: f"{begin}\n{body}\n{end}", text)
 
 
+def read_run(config):
+    run = ROOT / "build/signoff" / config
+    report = json.loads((run / "report.json").read_text()) if (run / "report.json").is_file() else None
+    if report is None:
+        raise ResultsError(f"{run / 'report.json'} is missing: run the sign-off first")
+    if report.get("not_run") and "spec" in report["not_run"]:
+        raise ResultsError(f"the {config} run left the spec group out (--only?): a table needs a whole run")
+    rows = rows_of_config(config)
+    table = read_table(run / "spec/table.md")
+    values = read_values(run / "spec/values.csv")
+    if len(table) != len(rows):
+        raise ResultsError(f"{config}: spec/table.md has {len(table)} rows, the configuration {len(rows)}")
+    return report, rows, table, values
+
+
+def results_lines(config, rows, table, values):
+    by_row = {}
+    for v in values:
+        by_row.setdefault(v["row"], []).append(v)
+    lines = []
+    prefix = "" if config == MAIN else f"{config}: "
+    for (name, (figure, stretch)), t in zip(rows.items(), table):
+        src = sorted({v["netlist"] for v in by_row.get(name, [])}) or ["-"]
+        worst = f"{t['Worst']} {t['Unit']}".strip() if t["Worst"] not in ("", "-") else "-"
+        lines.append(f"| {prefix}{name}{' (stretch)' if stretch else ''} | {t['Limit']} {t['Unit']} | {worst} "
+                     f"| {t['Where'] or '-'} | {', '.join(src)} | {t['Status']} | {figure.split('.')[0]} |")
+    return lines
+
+
+def corner_lines(run_name, rows, values):
+    """Every value of a configuration, by corner and point ("ss_cold u=0.5") or statistic."""
+    corners, table_rows = [], {}
+    for v in values:
+        m = re.match(r"([A-Za-z0-9_]+)[ ,]*(.*)$", v["where"])
+        if not m:
+            raise ResultsError(f"cannot read where {v['where']!r} of row {v['row']}")
+        corner, point = m.groups()
+        if corner not in corners:
+            corners.append(corner)
+        table_rows.setdefault((v["row"], point.strip(", ")), {}).setdefault(corner, []).append(v)
+    clines = ["| row | point | unit | " + " | ".join(corners) + " |",
+              "|---|---|---|" + "---|" * len(corners)]
+    for name in rows:
+        for (rname, point), cells in table_rows.items():
+            if rname != name:
+                continue
+            unit = next(iter(cells.values()))[0]["unit"]
+            fmt = lambda vs: " / ".join(f"{float(v['value']):.4g}" for v in vs)
+            clines.append(f"| {name} | {point or '-'} | {unit} | " +
+                          " | ".join(fmt(cells[c]) if c in cells else "" for c in corners) + " |")
+    return clines
+
+
 def main(argv):
     if len(argv) != 2:
         print(__doc__, file=sys.stderr)
         return 2
     run_name = argv[1]
     try:
-        report = json.loads((RUN / "report.json").read_text()) if (RUN / "report.json").is_file() else None
-        if report is None:
-            raise ResultsError(f"{RUN / 'report.json'} is missing: run the sign-off first")
-        if report.get("not_run") and "spec" in report["not_run"]:
-            raise ResultsError("the run left the spec group out (--only?): a table needs a whole run")
-        rows = rows_of_config()
-        table = read_table(RUN / "spec/table.md")
-        values = read_values(RUN / "spec/values.csv")
-        if len(table) != len(rows):
-            raise ResultsError(f"spec/table.md has {len(table)} rows, the configuration {len(rows)}")
-        by_row = {}
-        for v in values:
-            by_row.setdefault(v["row"], []).append(v)
-
         lines = ["| row | limit | worst figure | worst at | from | status | bench |",
                  "|---|---|---|---|---|---|---|"]
-        for (name, (figure, stretch)), t in zip(rows.items(), table):
-            src = sorted({v["netlist"] for v in by_row.get(name, [])}) or ["-"]
-            worst = f"{t['Worst']} {t['Unit']}".strip() if t["Worst"] not in ("", "-") else "-"
-            lines.append(f"| {name}{' (stretch)' if stretch else ''} | {t['Limit']} {t['Unit']} | {worst} "
-                         f"| {t['Where'] or '-'} | {', '.join(src)} | {t['Status']} | {figure.split('.')[0]} |")
-        head = (f"From the {run_name}, verdict {report['verdict']} (`signoff run signoff/pelsupplymod.toml`). "
-                "'from' says whether a figure comes from the schematic (transistors, estimated wire loads) "
-                "or the model; open rows stand in signoff/pending with their reasons. Generated by "
-                "tools/results.py from that run's spec/table.md and spec/values.csv.")
+        verdicts, sections, nets = [], [], set()
+        for config in configs():
+            report, rows, table, values = read_run(config)
+            verdicts.append(f"{config} {report['verdict']}")
+            lines += results_lines(config, rows, table, values)
+            nets |= {v["netlist"] for v in values}
+            sections.append(f"{config} (`signoff run signoff/{config}.toml`):\n\n" +
+                            "\n".join(corner_lines(run_name, rows, values)))
+        head = (f"From the {run_name}, verdicts: {', '.join(verdicts)}. Rows of a drawn block's own "
+                "configuration carry its name. 'from' says whether a figure comes from the schematic "
+                "(transistors, estimated wire loads), the extracted layout or the model; open rows stand in "
+                "signoff/pending with their reasons. Generated by tools/results.py from that run's "
+                "spec/table.md and spec/values.csv.")
         readme = ROOT / "README.md"
         readme.write_text(replace_between(readme.read_text(), "<!-- results:begin -->",
                                           "<!-- results:end -->", head + "\n\n" + "\n".join(lines), readme))
-
-        # a value's 'where' is its corner, then its point ("ss_cold u=0.5") or its statistic
-        corners, table_rows = [], {}
-        for v in values:
-            m = re.match(r"([A-Za-z0-9_]+)[ ,]*(.*)$", v["where"])
-            if not m:
-                raise ResultsError(f"cannot read where {v['where']!r} of row {v['row']}")
-            corner, point = m.groups()
-            if corner not in corners:
-                corners.append(corner)
-            table_rows.setdefault((v["row"], point.strip(", ")), {}).setdefault(corner, []).append(v)
-        clines = ["| row | point | unit | " + " | ".join(corners) + " |",
-                  "|---|---|---|" + "---|" * len(corners)]
-        for name in rows:
-            for (rname, point), cells in table_rows.items():
-                if rname != name:
-                    continue
-                unit = next(iter(cells.values()))[0]["unit"]
-                fmt = lambda vs: " / ".join(f"{float(v['value']):.4g}" for v in vs)
-                clines.append(f"| {name} | {point or '-'} | {unit} | " +
-                              " | ".join(fmt(cells[c]) if c in cells else "" for c in corners) + " |")
-        nets = sorted({v["netlist"] for v in values})
         chead = (f"Every value of every row, by corner and point, from the {run_name}; netlists: "
-                 f"{', '.join(nets)}. Generated by tools/results.py from that run's spec/values.csv.")
-        ds = ROOT / "docs/datasheet.md"
+                 f"{', '.join(sorted(nets))}. Generated by tools/results.py from that run's spec/values.csv.")
+        ds = ROOT / "doc/datasheet.md"
         ds.write_text(replace_between(ds.read_text(), "<!-- corners:begin -->", "<!-- corners:end -->",
-                                      chead + "\n\n" + "\n".join(clines), ds))
+                                      chead + "\n\n" + "\n\n".join(sections), ds))
     except (ResultsError, OSError, KeyError, tomllib.TOMLDecodeError) as e:
         print(f"results: {e}", file=sys.stderr)
         return 1

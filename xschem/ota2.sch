@@ -174,49 +174,49 @@ C {devices/lab_pin.sym} 2080 1020 0 0 {name=l94 lab=ph2}
 C {devices/lab_pin.sym} 2120 1050 0 0 {name=l95 lab=vcmo}
 C {devices/lab_pin.sym} 2120 1020 0 0 {name=l96 lab=vss}
 T {as Sa2p} 2190 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1240 0 0 {name=Sb1pn l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1240 0 0 {name=Sb1pn l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1210 0 0 {name=l97 lab=sbp}
 C {devices/lab_pin.sym} -20 1240 0 0 {name=l98 lab=ph1}
 C {devices/lab_pin.sym} 20 1270 0 0 {name=l99 lab=ctrl}
 C {devices/lab_pin.sym} 20 1240 0 0 {name=l100 lab=vss}
-T {transmission gate NMOS 0.3/0.3 + PMOS 0.5/0.13: Cs plate to ctrl (0.6-0.95 V) in ph1; small, as its charge lands on ctrl} 90 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1240 0 0 {name=Sb1pp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {transmission gate NMOS 0.5/0.5 + PMOS 1/0.13: Cs plate to ctrl (0.5-0.95 V) in ph1; L = 0.5 um NMOS for its lower Vth, worst 33 kohm at 0.6 V, ss_cold (4 ns on Cs)} 90 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1240 0 0 {name=Sb1pp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 1210 0 0 {name=l101 lab=ctrl}
 C {devices/lab_pin.sym} 680 1240 0 0 {name=l102 lab=ph1b}
 C {devices/lab_pin.sym} 720 1270 0 0 {name=l103 lab=sbp}
 C {devices/lab_pin.sym} 720 1240 0 0 {name=l104 lab=vdd}
 T {PMOS half of the ph1 gate to ctrl} 790 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1240 0 0 {name=Sb1nn l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1240 0 0 {name=Sb1nn l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1210 0 0 {name=l105 lab=sbn}
 C {devices/lab_pin.sym} 1380 1240 0 0 {name=l106 lab=ph1}
 C {devices/lab_pin.sym} 1420 1270 0 0 {name=l107 lab=ctrl}
 C {devices/lab_pin.sym} 1420 1240 0 0 {name=l108 lab=vss}
 T {as Sb1pn} 1490 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1240 0 0 {name=Sb1np l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1240 0 0 {name=Sb1np l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1210 0 0 {name=l109 lab=ctrl}
 C {devices/lab_pin.sym} 2080 1240 0 0 {name=l110 lab=ph1b}
 C {devices/lab_pin.sym} 2120 1270 0 0 {name=l111 lab=sbn}
 C {devices/lab_pin.sym} 2120 1240 0 0 {name=l112 lab=vdd}
 T {as Sb1pp} 2190 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1460 0 0 {name=Sb2pn l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1460 0 0 {name=Sb2pn l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1430 0 0 {name=l113 lab=sbp}
 C {devices/lab_pin.sym} -20 1460 0 0 {name=l114 lab=ph2}
 C {devices/lab_pin.sym} 20 1490 0 0 {name=l115 lab=ib}
 C {devices/lab_pin.sym} 20 1460 0 0 {name=l116 lab=vss}
 T {transmission gate: Cs plate to v(ib), the nominal ctrl, in ph2} 90 1410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 1460 0 0 {name=Sb2pp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1460 0 0 {name=Sb2pp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 1430 0 0 {name=l117 lab=ib}
 C {devices/lab_pin.sym} 680 1460 0 0 {name=l118 lab=ph2b}
 C {devices/lab_pin.sym} 720 1490 0 0 {name=l119 lab=sbp}
 C {devices/lab_pin.sym} 720 1460 0 0 {name=l120 lab=vdd}
 T {PMOS half of the ph2 gate to v(ib)} 790 1410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1460 0 0 {name=Sb2nn l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1460 0 0 {name=Sb2nn l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1430 0 0 {name=l121 lab=sbn}
 C {devices/lab_pin.sym} 1380 1460 0 0 {name=l122 lab=ph2}
 C {devices/lab_pin.sym} 1420 1490 0 0 {name=l123 lab=ib}
 C {devices/lab_pin.sym} 1420 1460 0 0 {name=l124 lab=vss}
 T {as Sb2pn} 1490 1410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1460 0 0 {name=Sb2np l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1460 0 0 {name=Sb2np l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1430 0 0 {name=l125 lab=ib}
 C {devices/lab_pin.sym} 2080 1460 0 0 {name=l126 lab=ph2b}
 C {devices/lab_pin.sym} 2120 1490 0 0 {name=l127 lab=sbn}

@@ -13,5 +13,5 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=a}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=g}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=b}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {W/L = 1/0.13 unit: Ron 2.3 kohm at 0.25 V, 3.2 kohm at 0.3 V (ss_cold, gate 1.08 V); width by instance m} 40 50 0 0 0.2 0.2 {}
+T {W/L = 1/0.13 unit: Ron 2.3 kohm at 0.25 V, 3.2 kohm at 0.3 V (ss_cold, gate 1.08 V)} 40 50 0 0 0.2 0.2 {}
 T {swn: plain NMOS switch for nodes at 0.2-0.3 V (vcmi, VREFN); on while g is high} -400 300 0 0 0.25 0.25 {}

@@ -13,5 +13,5 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=a}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=g}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=b}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {W/L = 1/0.5 unit: L = 0.5 um for its lower Vth (reverse short-channel effect): Ron 17 kohm at 0.55 V, ss_cold; width by instance m} 40 50 0 0 0.2 0.2 {}
+T {W/L = 1/0.5 unit: L = 0.5 um for its lower Vth (reverse short-channel effect): Ron 17 kohm at 0.55 V, ss_cold} 40 50 0 0 0.2 0.2 {}
 T {swnl: long-channel NMOS switch for the integrator outputs and vcmo (0.2-0.55 V); on while g is high} -400 300 0 0 0.25 0.25 {}

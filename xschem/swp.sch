@@ -13,5 +13,5 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=a}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=gb}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=b}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {W/L = 2/0.13 unit: Ron 3.0 kohm at 0.8 V, ss_cold (gate at 0); width by instance m} 40 50 0 0 0.2 0.2 {}
+T {W/L = 2/0.13 unit: Ron 3.0 kohm at 0.8 V, ss_cold (gate at 0)} 40 50 0 0 0.2 0.2 {}
 T {swp: plain PMOS switch for VREFP (0.8 V); on while gb is low} -400 300 0 0 0.25 0.25 {}

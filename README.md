@@ -7,7 +7,8 @@ feed-in (R. Schreier, "Second and Higher-Order Delta-Sigma Modulators", section 
 — Feed-Forward with Extra Input Feed-In"): STF = 1 and NTF = (1 - z^-1)^2, so neither integrator
 carries the input's DC, which keeps the swing small at 1.08 V. A production self-test applies two
 DC levels from an on-chip divider (TEST, TSEL). Every analog block is transistors on the kit's
-sg13_lv MOS, cap_cmim and rppd.
+sg13_lv MOS, cap_cmim and rppd; the first integrator (OTA1, its switches and the Cs1/Ci1 array) is
+drawn in Magic and simulated as extracted.
 
 ## Block diagram
 
@@ -33,7 +34,7 @@ sg13_lv MOS, cap_cmim and rppd.
 ```
 
 x1[n+1] = x1[n] + k1 (u[n] - v[n]); x2[n+1] = x2[n] + k2 x1[n]; v[n] = sgn(u[n] + 8 x1[n] + 10 x2[n]).
-Ports, levels, phases and signs of every block: [docs/blocks.md](docs/blocks.md).
+Ports, levels, phases and signs of every block: [doc/blocks.md](doc/blocks.md).
 
 ## Results
 
@@ -76,29 +77,29 @@ From the whole sign-off run of 2026-12-23 (.ci/run in a clean clone of commit c5
 | recovery | at most 20 cycles | 16 cycles | tt x0=0.4 | schematic | met on the schematic | mod_recover |
 <!-- results:end -->
 
-What is built: every analog block as transistors (schematics, estimated wire loads), the whole
-modulator converting at every corner of the sign-off, and the benches of every transistor row. What is
-not built yet, and every row or budget not met, stands in `signoff/pending` with its reason: the
+What is built: every analog block as transistors, the whole modulator converting at every corner of
+the sign-off, the benches of every transistor row, and the layouts of OTA1 and of the first integrator
+around it (layout/ota1.tcl, layout/int1.tcl), each with its own sign-off configuration (DRC, LVS, its
+row on the extraction) and simulated as extracted, fingers merged, wherever the modulator runs. What
+is not built yet, and every row or budget not met, stands in `signoff/pending` with its reason: the
 behavioural model and the rows it carries (SNDR, Monte Carlo yield, ideal-loop slope and SQNR, model
-agreement), the self-test logic and its rows, the layouts of ota1 and int1, three of the four planted
-faults, the OTA1 in-band noise budget (a .noise estimate) and the simulation cost of DR-11. The review
-table of the plan's findings is [docs/review.md](docs/review.md); design failures met, with cause and
-fix, are in [docs/design-notes.md](docs/design-notes.md).
+agreement), the self-test logic and its rows, two of the four planted faults, the OTA1 in-band noise
+budget (a .noise estimate), the virtual grounds' wiring budget, OTA1's gain at the fast hot
+crossings, and the simulation cost. The design review's table is
+[doc/design_review.rst](doc/design_review.rst); design failures met, with cause and fix, and the
+measurements behind the simulation settings are in [doc/design-notes.md](doc/design-notes.md).
 
-CI time: the whole of `.ci/run` (build, tests, the sign-off above) took 5500 s of wall time on this
-machine's 8 cores (`nproc`), part of it beside other simulations, against the 30 minutes the
-specification aims at; the modulator runs cost 4.1-5.0 s of CPU a clock cycle in that run (mod_dc,
-mod_agree cpu_s_cycle) against the 0.7 s budget of DR-11. Both stand in signoff/pending.
+CI_TIME_PARAGRAPH
 
 ## Set-up and use
 
 On a fresh machine of this kind (Debian, with the tools below on PATH and the kit in $PDK_ROOT):
 
-    make          # netlists from the xschem schematics, then the main job: the modulator at tt fed
-                  # +0.5 FS DC and a -6 dBFS sine; prints the mean output and the bitstream's figures
-                  # and writes docs/img/main_tt.png
+    make          # netlists, layouts and extractions, then the main job: the modulator at tt fed
+                  # +0.5 FS DC and a -6 dBFS sine side by side; prints the mean output and the
+                  # bitstream's figures and writes doc/img/main_tt.png
     make test     # everything from source, the project's own tests, then `signoff run` whole on each
-                  # configuration in signoff/, and prints signoff/pending (.ci/run calls this)
+                  # configuration in signoff/, side by side, and prints signoff/pending (.ci/run calls this)
 
 `.ci/run` installs what the build imports (Debian's python3-venv, -numpy, -scipy, -matplotlib) and
 runs `make test`; it passes from a clean clone with an empty HOME. Tools the project needs:
@@ -106,21 +107,25 @@ runs `make test`; it passes from a clean clone with an empty HOME. Tools the pro
 - `signoff`, the project's sign-off command (`signoff help`). It runs the benches at the corners of
   the specification and holds each figure to its limit. Only its last line `SIGNOFF PASS` is signed
   off; `SIGNOFF OPEN` means every failure is on the pending list, which is not a sign-off.
-- ngspice 45 with the kit's OSDI models, xschem (netlists of the leaf cells), GNU make, Python 3.
+- ngspice 45 with the kit's OSDI models, xschem (netlists of the leaf cells), Magic (layouts and
+  extraction), KLayout and netgen (used by signoff for DRC and LVS), GNU make, Python 3.
 - The IHP SG13G2 kit under $PDK_ROOT/ihp-sg13g2. A missing PDK_ROOT, tool or netlist stops the build
   with a message and a non-zero exit.
 
 While working, one bench at one corner: `signoff sim signoff/pelsupplymod.toml BENCH --corner tt`.
+Outside CI, `make crossings` runs each block's shortest bench at the corner crossings of
+tools/crossings.toml, and `make layout-png` draws the layouts (KLayout's Python, $PYTHON_EXE).
 
 ## Layout of the repository
 
 | path | what |
 |---|---|
-| xschem/ | leaf cells: ota1, ota2, comp, clkgen, dacgate, selgate, bias, swboot, swn, swnl, swp, swt, tdiv (schematic and symbol; each device's size with its reason beside it) |
+| xschem/ | leaf cells: ota1, ota2, comp, clkgen, dacgate, selgate, bias, swboot, swn, swn2, swn4, swnl, swnl2, swp, swp4, swt, tdiv (schematic and symbol; each device's size with its reason beside it) |
 | spice/ | hand-written levels above them: int1, int2, ffsum and the top, pelsupplymod |
+| layout/ | Magic Tcl scripts of the drawn blocks: ota1, int1 (OTA1 as its subcell), shared helpers |
 | benches/ | plain ngspice decks, one a figure group; mod_pins.inc drives the chip's pins as "Architecture and budgets", section 2, states |
 | meas/ | the project's measurements (post scripts of the benches), with tests in tests/ |
-| signoff/ | the sign-off configuration, the locked limits (a copy, never edited) and the pending list |
-| tests/ | unit tests of meas/, test inputs (tests/cases/), planted faults (tests/faults/) |
-| tools/ | the main job, the port check of the netlists, and results.py, which writes the results tables of README.md and docs/datasheet.md from a whole sign-off run |
-| docs/ | blocks and interfaces, datasheet, design notes, review table; doc/ the second review round |
+| signoff/ | the sign-off configurations (the modulator, ota1, int1), the locked limits (copies, never edited) and the pending list |
+| tests/ | unit tests of meas/ and of the finger merge, test inputs (tests/cases/), planted faults (tests/faults/) |
+| tools/ | the main job, the port check of the netlists, the finger merge of the extractions, the layout pictures, the crossing corners, and results.py, which writes the results tables of README.md and doc/datasheet.md from a whole sign-off run |
+| doc/ | blocks and interfaces, datasheet, design notes, design review |

@@ -59,9 +59,13 @@ CLK (5.12 MHz, T = 195.3 ns) enters clkgen.
 | selgate | vdd vss ph rst test tsel ein einb es esb ex exb rsto rstob | ein = ph & !test; es = ph & test & !tsel (straight); ex = ph & test & tsel (crossed); rsto / rstob: RST buffered; with complements |
 | bias | vdd vss ibias vcm ib1 ib2 vcmi vcmo | cascoded NMOS sinks of 10 uA at ib1 (ota1) and ib2 (ota2), mirrored from the 10 uA bench current into ibias; vcmi and vcmo from an rppd string on VCM, decoupled by cap_cmim; <= 40 uA with the 10 uA |
 | swboot | vdd vss a b en enb | bootstrapped NMOS switch between a (the driven side, which the gate tracks) and b; on while en is high; Ron x C <= 12 ns on the node it samples at ss_cold |
-| swn | a b g vss | NMOS switch, minimum length, for nodes at or below 0.3 V (vcmi, VREFN); width by instance m |
-| swnl | a b g vss | NMOS switch, long channel, for the integrator outputs and vcmo (0.2-0.55 V); width by instance m |
-| swp | a b gb vdd | PMOS switch, for VREFP (0.8 V); on while gb is low; width by instance m |
+| swn | a b g vss | NMOS switch, minimum length, 1/0.13 um, for nodes at or below 0.3 V (vcmi, VREFN) |
+| swn2 | a b g vss | as swn, 2/0.13 um (int1's top plate to vcmi) |
+| swn4 | a b g vss | as swn, 4/0.13 um (int1's integration path and DAC to VREFN) |
+| swnl | a b g vss | NMOS switch, long channel, 1/0.5 um, for the integrator outputs and vcmo (0.2-0.55 V) |
+| swnl2 | a b g vss | as swnl, 2/0.5 um (int2's sampling switches) |
+| swp | a b gb vdd | PMOS switch, 2/0.13 um, for VREFP (0.8 V); on while gb is low |
+| swp4 | a b gb vdd | as swp, 8/0.13 um (int1's DAC to VREFP) |
 | swt | a b g gb vdd vss | long-channel transmission gate for ffsum's small input caps (0.3-0.8 V, 25 fF) |
 | tdiv | vrefp vrefn tp tn vss | always-on rppd string VREFN..VREFP, >= 100 kohm, taps at 1/4 (tn) and 3/4 (tp), each decoupled by a cap_cmim to vss, no series switch; (tp - tn)/(VREFP - VREFN) = 0.5 +- 0.2 % at every corner |
 

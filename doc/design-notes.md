@@ -1,7 +1,8 @@
-# Design notes: failures met, with cause and fix
+# Design notes
 
-Each entry names the block, what failed, why, and what changed. Figures are from the schematic
-(ngspice, IHP SG13G2 models) unless an entry says otherwise.
+We keep here each failure met in the design, with its cause and its fix, and the measurements behind
+the choices that the schematics alone do not explain. Figures are from the schematic (ngspice, IHP
+SG13G2 models, estimated wire loads) unless an entry says otherwise.
 
 ## ota1, ota2
 - A wide single-finger PMOS (100 x 0.5 um, ng = 1) showed Vsg 0.705 V at 15 uA (ss_cold) where the same
@@ -27,6 +28,20 @@ Each entry names the block, what failed, why, and what changed. Figures are from
 - Bench ota1_ac: a 10 Mohm hold on ctrl in the transient leaked 29 nA and moved the output common mode
   22 mV; 1 Tohm lost the node to gate leakage in the AC operating point. Fix: open in the transient, held
   through 10 Mohm for AC at a value bisected to the transient's output common mode.
+- CMFB switches (both OTAs), found in review: the transmission gates between the switched cap and
+  ctrl or v(ib) (NMOS 0.3/0.3 um, PMOS 0.5/0.13 um) sit between the thresholds at ss_cold, 1.08 V:
+  89 kohm at 0.6 V in a single-device sweep, 11 ns on the 0.12 pF cap, within a few per cent of the
+  12 ns switch rule and outside it under mismatch. Fix: NMOS 0.5/0.5 um (its threshold is lower at
+  L = 0.5 um) and PMOS 1/0.13 um: worst 33 kohm at 0.6 V, about 4 ns. sw_ron now measures them.
+- In-band noise of OTA1 against the budget (second look). The .noise estimate of 9.6-12.0 uV rms in
+  band (folded, input-referred, worst ss_hot) is over the plan's 6.9 uV, because the kit's PMOS
+  flicker noise is about 7 times what the plan assumed. We do not enlarge the pair a third time
+  (100 um2 a side was tried and moved the figure from 11 to 7.8 uV of 1/f at tt, at the cost of
+  input capacitance and bandwidth at ss_hot). The budget of "Architecture and budgets", section 4,
+  shows that the miss does not bind the 74 dB row: with 12.0 uV the in-band error is kT/C 1.50e-10,
+  quantization 9.6e-11, OTA1 1.44e-10 and the rest 1.8e-11 V2, 4.08e-10 V2 in all against a signal of
+  0.03125 V2, so 78.8 dB at the worst corner (79.4 dB with 9.6 uV). That is 4.8 dB over the binding
+  row and 0.8 dB over the 78 dB stretch row; the model's SNDR bench will carry the same terms.
 - Bench ota1_ac: .noise with floating virtual grounds read the pair's gate-leakage shot noise, integrated
   on 5.5 pF, as 13 uV of 1/f^2 voltage noise. Fix: the virtual grounds are tied to vcmi for .noise (that
   current is charge the integrator takes in, not OTA voltage noise).
@@ -111,9 +126,41 @@ Each entry names the block, what failed, why, and what changed. Figures are from
   model_agreement as not measured (its model is not built yet) and the job took any unmeasured row as
   a failed run. Fix: tools/main_job.py names the rows whose part is not built (NOT_BUILT) and stops on
   any other unmeasured row, a simulator error or a missing bench line.
-- Cost: about 4.4 s of CPU a clock cycle at reltol 1e-4, 3.1 s at 3e-4 (221-cycle tt mod_dc runs with
-  few others beside them; the same bitstream over 221 cycles, x1 within 40 uV), against the plan's
-  0.7 s budget (DR-11). About 480 time points a cycle, clustered in the 10 ns after each CLK edge, 5-6 Newton iterations each, over about 330 PSP devices.
+- Cost before this round: about 4.4 s of CPU a clock cycle at reltol 1e-4, 3.1 s at 3e-4 (221-cycle
+  tt mod_dc runs with few others beside them), against the plan's 0.7 s budget (DR-11).
+- Cost, measured again (rusage all, mod_dc at tt, u = +0.5, 20.9 cycles, schematic, one run alone):
+  84.6 s, 4.05 s a cycle, 2490 Newton iterations, 660 accepted and 74 rejected time points a cycle,
+  1.6-1.8 ms an iteration for 386 PSP devices, 88 % of it device evaluation. The points cluster in the
+  12 ns after each CLK edge (about 120 and 145 points) and the rest is the 2 ns TMAX of the quiet
+  phases. Iterations a cycle in 21-cycle runs, each against that baseline:
+
+  | change (diagnosis or attempt) | iterations a cycle | kept |
+  |---|---|---|
+  | time-step guard removed | 2230 | no: NaN stops in the whole sign-off |
+  | clkgen replaced by ideal phase sources (diagnosis only) | 1477 | - |
+  | clkgen's RC ramps four times faster (diagnosis, gap 0.8 ns) | 1800 | - |
+  | Schmitt receivers on the RC nodes (clkgen alone, 1770 before) | 2730 | no |
+  | non-overlap delay from six inverters with a quarter of the RC (clkgen alone) | 1925 | no |
+  | reltol 1e-3 | 2000 | no: not compared with the reference, and 1e-3 had stopped runs before |
+  | trtol 20 | 2110 | yes |
+  | trtol 20, chgtol 1e-13, vntol 1e-5, abstol 1e-10 | 1690 | no |
+  | the same, guard removed | NaN stop after 2.5 cycles | no |
+  | rshunt 1e10 or gmin 1e-10, guard removed | NaN stop within a cycle | no |
+  | breakpoints every 0.5 ns, trtol 20, chgtol 1e-13, TMAX 5 ns | 1280 | no: NaN stop at cycle 57 of 221 |
+  | guard as before, trtol 20, chgtol 1e-13, TMAX 5 ns (221 cycles) | 1637 | no: held x2 off by 3-4 mV, bitstream apart from cycle 88 |
+  | a windowed 400 MHz sine on a bench capacitor in place of the breakpoints | 1207 | no: step up to 0.34 ns in the windows, robustness not shown |
+  | guard as before, trtol 20, TMAX 5 ns (first 100 cycles) | 1964 | yes |
+
+  The clock generator's edges and ramps are about a third of the iterations; a clock generator of
+  gate delays alone costs more, so the RC design stays. Without the guard, a 1 mohm supply in place of
+  the bench's 1 ohm ran 21 cycles with no NaN, which the benches may not use; ideal resistors or
+  capacitors in place of rppd and cap_cmim stopped as before.
+  Against a reltol 1e-4 run of the same circuit the kept setting gave the same bitstream over its
+  first 100 cycles with the held x1 within 121 uV (0.08 % of its 161 mV peak) and x2 within 425 uV;
+  the previous setting gave 127 uV and 354 uV. RESULT221
+- The idle devices stay: about 90 of the 386 (the test-level switches, the OTAs' reset amplifiers,
+  the test gating in selgate) do not switch in normal mode but are evaluated at every iteration. Their
+  removal needs another test multiplexer, which is an architecture change.
 
 ## benches
 - int1_settle, first run: the integrator's output common mode sat near 0 V and the steps came out

@@ -4,9 +4,11 @@ Second-order 1-bit switched-capacitor delta-sigma modulator, IHP SG13G2, 1.2 V. 
 monitor channel: 20 kHz signal band, OSR 128, fs = 5.12 MHz. Feed-forward MOD2 with extra input
 feed-in: STF = 1, NTF = (1 - z^-1)^2. Production self-test from an on-chip divider.
 
-Every figure below names the bench (signoff/pelsupplymod.toml) and the corner it comes from, and is
-from the schematic (transistors, estimated wire loads) unless it says model. Noise figures from
-.noise are estimates. Status of each specification row: README.md, "Results".
+Every figure below names the bench (signoff/pelsupplymod.toml, or the drawn block's own
+configuration) and the corner it comes from, and says whether it is from the schematic (transistors,
+estimated wire loads), the extracted layout (OTA1 and the first integrator, fingers merged) or the
+model. Noise figures from .noise are estimates. Status of each specification row: README.md,
+"Results".
 
 ## Pins
 
@@ -90,9 +92,24 @@ Every value of every row, by corner and point, from the whole sign-off run of 20
 
 Measured figures of each row, by corner: the table above ("Figures by corner") and README.md, "Results".
 
+## Layout
+
+The first integrator is drawn in Magic (layout/int1.tcl) around OTA1 (layout/ota1.tcl), in 399 x 125 um
+(0.0497 mm2, OTA1 153 x 114 um). The 40 cap_cmim units of Cs1 and Ci1 sit common-centroid in a 10 x 7
+grid with a ring of dummy units, the bootstrapped and DAC switches beside Cs1's bottom-plate buses
+on the left, OTA1 on the right. Both pass DRC (kit KLayout deck) and LVS in their own configurations
+(signoff/int1.toml, signoff/ota1.toml).
+
+![int1 layout](img/layout_int1.png)
+
+![OTA1 layout](img/layout_ota1.png)
+
+Pictures written by `make layout-png` (tools/layout_png.py, their generator) from the built GDS.
+
 ## Plots
 
 ![Integrator outputs and DOUT, -6 dBFS sine, tt](img/main_tt.png)
 
 Integrator outputs x1, x2 and DOUT over the 512 cycles after 20, -6 dBFS 10 kHz sine at tt (bench
-mod_agree, schematic, the main job's run at tt of 2026-12-23), written by `make` (tools/main_job.py, its generator).
+mod_agree, schematic, the main job's run at tt of 2026-12-23, before OTA1 and int1 were drawn), written
+by `make` (tools/main_job.py, its generator).
