@@ -22,7 +22,7 @@ all: netlists main
 check-env:
 	@if [ -z "$(PDK_ROOT)" ]; then echo "error: PDK_ROOT is not set (the kit is under \$$PDK_ROOT/ihp-sg13g2)" >&2; exit 2; fi
 	@if [ ! -d "$(PDK_ROOT)/ihp-sg13g2" ]; then echo "error: $(PDK_ROOT)/ihp-sg13g2 is missing" >&2; exit 2; fi
-	@for t in xschem ngspice signoff; do command -v $$t >/dev/null || { echo "error: $$t is not on PATH" >&2; exit 2; }; done
+	@for t in xschem ngspice magic signoff; do command -v $$t >/dev/null || { echo "error: $$t is not on PATH" >&2; exit 2; }; done
 
 venv: $(PY)
 $(PY):
