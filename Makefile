@@ -81,19 +81,22 @@ clean:
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout layout-png
-layout: build/layout/ota1.gds
+layout: build/layout/ota1.gds build/layout/int1.gds
 
-build/layout/ota1.gds: layout/ota1.tcl layout/common.tcl | check-env
+# Each drawn block in its own folder, where a parent finds its cells (int1 reads OTA1's GDS).
+build/layout/ota1.gds: layout/ota1.tcl layout/common.tcl
+build/layout/int1.gds: layout/int1.tcl build/layout/ota1.gds
+build/layout/%.gds: | check-env
 	@command -v magic >/dev/null || { echo "error: magic is not on PATH" >&2; exit 2; }
-	rm -rf build/layout/ota1 $@
-	mkdir -p build/layout/ota1
-	cd build/layout/ota1 && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/ota1.tcl </dev/null >magic.log 2>&1
-	@if grep -q "^Error" build/layout/ota1/magic.log || ! grep -q "^ota1: " build/layout/ota1/magic.log; then \
-	  grep -B2 -A12 "^Error" build/layout/ota1/magic.log | grep -v "^\(microns\|lambda\|internal\)" >&2; \
-	  echo "error: layout/ota1.tcl did not finish (build/layout/ota1/magic.log)" >&2; exit 1; fi
-	@test -s build/layout/ota1/ota1.gds || { echo "error: Magic wrote no ota1.gds" >&2; exit 1; }
-	cp build/layout/ota1/ota1.gds $@
-	@grep "^ota1: " build/layout/ota1/magic.log
+	rm -rf build/layout/$* $@
+	mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl </dev/null >magic.log 2>&1
+	@if grep -q "^Error" build/layout/$*/magic.log || ! grep -q "^$*: " build/layout/$*/magic.log; then \
+	  grep -B2 -A12 "^Error" build/layout/$*/magic.log | grep -v "^\(microns\|lambda\|internal\)" >&2; \
+	  echo "error: layout/$*.tcl did not finish (build/layout/$*/magic.log)" >&2; exit 1; fi
+	@test -s build/layout/$*/$*.gds || { echo "error: Magic wrote no $*.gds" >&2; exit 1; }
+	cp build/layout/$*/$*.gds $@
+	@grep "^$*: " build/layout/$*/magic.log
 
 # The simulated view: Magic's extraction with each device's fingers merged back into one.
 build/extracted/ota1.merged.spice: build/layout/ota1.gds build/xschem/ota1.spice tools/merge_fingers.py | $(PY)
@@ -108,21 +111,6 @@ doc/img/layout_%.png: build/layout/%.gds tools/layout_png.py
 	$(PYTHON_EXE) tools/layout_png.py --width 900 $< $@
 
 # ---- LAYOUT: INT1
-# int1 is drawn around OTA1, read from its GDS.
-layout: build/layout/int1.gds
-
-build/layout/int1.gds: layout/int1.tcl build/layout/ota1.gds | check-env
-	@command -v magic >/dev/null || { echo "error: magic is not on PATH" >&2; exit 2; }
-	rm -rf build/layout/int1 $@
-	mkdir -p build/layout/int1
-	cd build/layout/int1 && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/int1.tcl </dev/null >magic.log 2>&1
-	@if grep -q "^Error" build/layout/int1/magic.log || ! grep -q "^int1: " build/layout/int1/magic.log; then \
-	  grep -B2 -A12 "^Error" build/layout/int1/magic.log | grep -v "^\(microns\|lambda\|internal\)" >&2; \
-	  echo "error: layout/int1.tcl did not finish (build/layout/int1/magic.log)" >&2; exit 1; fi
-	@test -s build/layout/int1/int1.gds || { echo "error: Magic wrote no int1.gds" >&2; exit 1; }
-	cp build/layout/int1/int1.gds $@
-	@grep "^int1: " build/layout/int1/magic.log
-
 build/extracted/int1.merged.spice: build/layout/int1.gds spice/int1.spice $(NETLISTS) tools/merge_fingers.py | $(PY)
 	signoff extract signoff/int1.toml -D view= int1
 	$(PY) tools/merge_fingers.py build/extracted/int1.spice $@
