@@ -68,7 +68,9 @@ rph2b  nph2bs nph2b 50
 xsum  ninp ninn ntp ntn nx1p nx1n nx2p nx2n nvcm nvcmo nvcmi nein neinb nes nesb nex nexb
 +     nph1d nph1db nen nenb nph2d nph2b 0 nvdd 0 nsp nsn ffsum
 xcmp  nvdd 0 nsp nsn nclk nq nqb nready ndout comp
-* next stage: dacgate on q, qb and ready (its outputs loaded as in the modulator), DOUT's pin load
+* next stage: dacgate on q, qb and ready, DOUT's pin load. dacgate's DAC outputs carry 100 fF, above
+* what they drive in the modulator: the drawn int1's DAC switch gates (8-16 fF) with their extracted
+* wiring (39 fF each) and the top level's 30 fF.
 xdac  nvdd 0 nph2d nready nq nqb nen2 nenb2 nda ndab ndb ndbb dacgate
 cl1   nen2 0 50f
 cl2   nenb2 0 50f

@@ -100,15 +100,15 @@ only cost or clarity suffers. Items not built yet stand in ``signoff/pending``.
      - The CMFB transmission gates of both OTAs (0.3/0.3 NMOS, 0.5/0.13 PMOS) sit between the
        thresholds at 1.08 V, ss, -20 C, with tens of ns on the switched cap and no bench measuring them.
      - medium
-     - Gates widened to NMOS 0.5/0.5 (lower threshold at L = 0.5 um) and PMOS 1/0.13: worst 33 kohm at
-       0.6 V, about 4 ns on Cs.
+     - Gates widened to NMOS 0.5/0.5 (lower threshold at L = 0.5 um) and PMOS 1/0.13: 35 kohm at
+       worst; with the output-side NMOS the worst Ron x Cs is 5.1 ns at ss_cold.
      - sw_ron measures them at their nodes' levels, row switch_ronc.
    * - DR-14
      - The divider's ratio row reads 2e-9 % by symmetry, while loading, switch charge and mismatch move
        the loaded ratio by up to about 0.4 %.
      - medium
      - The ratio is taken from the loaded circuit and over fixed-seed mismatch; the self-test window
-       takes their sum.
+       takes their sum (loaded -0.35 % and -0.27 % at tt, mismatch 0.124 % worst of 30).
      - mod_test prints the loaded ratio at both TSEL values; tdiv_op with 30 mismatch samples, row
        tdiv_ratio_mismatch.
    * - DR-15
@@ -129,9 +129,10 @@ only cost or clarity suffers. Items not built yet stand in ``signoff/pending``.
      - 3.1-4.4 s of CPU a cycle alone and 4.6-5.8 s under CI load against 0.7 s planned; CI took
        5,500 s before any layout, model or logic.
      - high
-     - Time-step guard at half the breakpoints, TMAX 5 ns, trtol 20 and chgtol 1e-13 in the modulator
-       decks, each kept only with the same bitstream and held x1 as a reltol 1e-4 run. The budget is
-       still missed (signoff/pending, with each attempt in the design notes).
+     - trtol 20 and TMAX 5 ns in the modulator decks, with the 0.25 ns time-step guard kept, checked
+       against a reltol 1e-4 run (same bitstream and x1 within 0.07 % at tt): about 20 % fewer
+       iterations. The budget is still missed (signoff/pending; each attempt, kept or not, is in the
+       design notes).
      - mod_dc prints cpu_s_cycle, points_per_cycle and iterations_per_cycle.
    * - DR-18
      - A fault that patches only a drawn block's schematic changes nothing that is simulated once the
@@ -151,7 +152,8 @@ only cost or clarity suffers. Items not built yet stand in ``signoff/pending``.
        the modulator costs about 47 % more a cycle.
      - medium
      - The simulated view of a drawn block is the project's own extraction with parallel fingers merged
-       as in the schematic.
+       as in the schematic: 107 MOS in the simulated int1 against 108 in the schematic, about 3 % more
+       CPU a modulator cycle.
      - Device count of the simulated int1 and mod_dc's cpu_s_cycle with it.
    * - DR-21
      - The comparator's 301-strobe ramp costs 56 s a sample, so 200 Monte Carlo samples take 29

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
 namespace eval int1 {
     variable cells {}
     variable pins {}
@@ -9,36 +11,19 @@ snap internal
 
 # ---- PAINTING ----
 
-proc int1::snap {value} {
-    return [expr {round($value / 0.005) * 0.005}]
-}
-
-proc int1::rect {type x1 y1 x2 y2} {
-    set a [int1::snap [expr {min($x1, $x2)}]]
-    set b [int1::snap [expr {min($y1, $y2)}]]
-    set c [int1::snap [expr {max($x1, $x2)}]]
-    set d [int1::snap [expr {max($y1, $y2)}]]
-    box ${a}um ${b}um ${c}um ${d}um
-    paint $type
-}
-
-proc int1::square {type x y half} {
-    int1::rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
 proc int1::hwire {layer y x1 x2 width} {
     set h [expr {$width / 2.0}]
-    int1::rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
+    lay::rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
 }
 
 proc int1::vwire {layer x y1 y2 width} {
     set h [expr {$width / 2.0}]
-    int1::rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
+    lay::rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
 }
 
 proc int1::tag {net layer x y} {
-    int1::square $layer $x $y 0.15
-    box [int1::snap $x]um [int1::snap $y]um [int1::snap $x]um [int1::snap $y]um
+    lay::square $layer $x $y 0.15
+    box [lay::snap $x]um [lay::snap $y]um [lay::snap $x]um [lay::snap $y]um
     magic::label $net c $layer
     magic::port make
 }
@@ -68,7 +53,7 @@ proc int1::mos {type w l nf cx cy flip} {
     # The kit cell's own metal2 covers whole contact stripes, which a strap could not cross: the
     # stripes are left on metal1 here and reached by vias of their own.
     set cell [int1::device sg13_lv_$type w $w l $l nf $nf guard 1 conn_gates 1 viasrc 0 viadrn 0]
-    box [int1::snap $cx]um [int1::snap $cy]um [int1::snap $cx]um [int1::snap $cy]um
+    box [lay::snap $cx]um [lay::snap $cy]um [lay::snap $cx]um [lay::snap $cy]um
     if {$flip} {getcell $cell v child 0 0} else {getcell $cell child 0 0}
     select clear
     set s [expr {$flip ? -1 : 1}]
@@ -82,10 +67,10 @@ proc int1::mos {type w l nf cx cy flip} {
     set xS [expr {$cx + $half + 0.4}]
     set lastD [expr {$cx - $half + ($nf - $nf % 2) * $pitch}]
     set firstS [expr {$cx - $half + $pitch}]
-    int1::rect m2 [expr {$xD - 0.15}] [expr {$yD - 0.11}] [expr {$lastD + 0.15}] [expr {$yD + 0.11}]
-    int1::rect m2 [expr {$firstS - 0.15}] [expr {$yS - 0.11}] [expr {$xS + 0.15}] [expr {$yS + 0.11}]
+    lay::rect m2 [expr {$xD - 0.15}] [expr {$yD - 0.11}] [expr {$lastD + 0.15}] [expr {$yD + 0.11}]
+    lay::rect m2 [expr {$firstS - 0.15}] [expr {$yS - 0.11}] [expr {$xS + 0.15}] [expr {$yS + 0.11}]
     for {set i 0} {$i <= $nf} {incr i} {
-        int1::square via1 [expr {$cx - $half + $i * $pitch}] [expr {$i % 2 ? $yS : $yD}] 0.1
+        lay::square via1 [expr {$cx - $half + $i * $pitch}] [expr {$i % 2 ? $yS : $yD}] 0.1
     }
 
     # gate rows on both sides: metal2 wide enough for the minimum area
@@ -93,7 +78,7 @@ proc int1::mos {type w l nf cx cy flip} {
     set xGlast [expr {$cx + $half - $pitch / 2.0}]
     foreach side {1 -1} {
         set y [expr {$cy + $side * ($w / 2.0 + 0.22)}]
-        int1::rect m2 [expr {$xG - 0.275}] [expr {$y - 0.145}] [expr {$xGlast + 0.275}] [expr {$y + 0.145}]
+        lay::rect m2 [expr {$xG - 0.275}] [expr {$y - 0.145}] [expr {$xGlast + 0.275}] [expr {$y + 0.145}]
     }
     set yG [expr {$cy + $s * ($w / 2.0 + 0.22)}]
     return [list $xD $yD $xS $yS $xG $yG [expr {$half + 0.66}]]
@@ -102,7 +87,7 @@ proc int1::mos {type w l nf cx cy flip} {
 # ---- PINS AND LANES ----
 
 proc int1::pin {net x y} {
-    lappend int1::pins [list $net [int1::snap $x] [int1::snap $y]]
+    lappend int1::pins [list $net [lay::snap $x] [lay::snap $y]]
 }
 
 # Every pin rises on metal3 to its net's lane (metal4); each lane runs over its pins.
@@ -112,9 +97,9 @@ proc int1::connect {} {
         lassign $p net x y
         if {![dict exists $int1::lanes $net]} {error "net $net has no lane"}
         set ly [dict get $int1::lanes $net]
-        int1::square via2 $x $y 0.1
-        int1::rect m3 [expr {$x - 0.1}] [expr {min($y, $ly) - 0.15}] [expr {$x + 0.1}] [expr {max($y, $ly) + 0.15}]
-        int1::square via3 $x $ly 0.1
+        lay::square via2 $x $y 0.1
+        lay::rect m3 [expr {$x - 0.1}] [expr {min($y, $ly) - 0.15}] [expr {$x + 0.1}] [expr {max($y, $ly) + 0.15}]
+        lay::square via3 $x $ly 0.1
         dict lappend spans $net $x
     }
     dict for {net xs} $spans {
@@ -126,9 +111,9 @@ proc int1::connect {} {
 
 # A pin on a guard ring's metal1, for its bulk net.
 proc int1::ringpin {net x y} {
-    int1::square m1 $x $y 0.2
-    int1::square via1 $x $y 0.1
-    int1::square m2 $x $y 0.2
+    lay::square m1 $x $y 0.2
+    lay::square via1 $x $y 0.1
+    lay::square m2 $x $y 0.2
     int1::pin $net $x $y
 }
 
@@ -167,7 +152,7 @@ proc int1::group {nrow prow nrail prail lanes x0} {
             set x [expr {$x + 2 * $half + 0.3}]
         }
         set yr [expr {$flip ? $ytop - 0.15 : 0.15}]
-        int1::rect m1 $start [expr {$yr - 0.08}] [expr {$x + 0.8}] [expr {$yr + 0.08}]
+        lay::rect m1 $start [expr {$yr - 0.08}] [expr {$x + 0.8}] [expr {$yr + 0.08}]
         int1::ringpin $rail [expr {$x + 0.5}] $yr
         set x [expr {$x + 2.0}]
     }
@@ -182,8 +167,8 @@ proc int1::stack {x y from to} {
     set pad {2 0.3 3 0.3 4 0.3 5 0.6 6 0.9 7 1.2}
     set cut {2 0.2 3 0.2 4 0.2 5 0.4 6 1.0}
     for {set level $from} {$level <= $to} {incr level} {
-        int1::square m$level $x $y [dict get $pad $level]
-        if {$level < $to} {int1::square via$level $x $y [dict get $cut $level]}
+        lay::square m$level $x $y [dict get $pad $level]
+        if {$level < $to} {lay::square via$level $x $y [dict get $cut $level]}
     }
 }
 
@@ -212,16 +197,16 @@ set sw_width [expr {$sw_right + 0.5}]
 set cb_x -9.8
 set cb_y [expr {$sw_top / 2.0}]
 set cell [int1::device cap_cmim w 14 l 14]        ;# CB, the swboot schematic's 14 um square
-box [int1::snap $cb_x]um [int1::snap $cb_y]um [int1::snap $cb_x]um [int1::snap $cb_y]um
+box [lay::snap $cb_x]um [lay::snap $cb_y]um [lay::snap $cb_x]um [lay::snap $cb_y]um
 getcell $cell child 0 0
 select clear
 set yc [dict get $sw_lane c]
-int1::rect m5 [expr {$cb_x + 7.3}] [expr {$yc - 0.3}] [expr {$cb_x + 8.35}] [expr {$yc + 0.3}]
-int1::square via4 [expr {$cb_x + 8.05}] $yc 0.2
+lay::rect m5 [expr {$cb_x + 7.3}] [expr {$yc - 0.3}] [expr {$cb_x + 8.35}] [expr {$yc + 0.3}]
+lay::square via4 [expr {$cb_x + 8.05}] $yc 0.2
 int1::hwire m4 $yc [expr {$cb_x + 8.05}] $sw_right 0.3
 set yt [dict get $sw_lane t]
 set xt [expr {$cb_x + 9.0}]
-int1::rect m6 [expr {$cb_x + 6.0}] [expr {$yt - 0.9}] [expr {$xt + 0.9}] [expr {$yt + 0.9}]
+lay::rect m6 [expr {$cb_x + 6.0}] [expr {$yt - 0.9}] [expr {$xt + 0.9}] [expr {$yt + 0.9}]
 int1::stack $xt $yt 4 6
 int1::hwire m4 $yt $xt $sw_right 0.3
 foreach net $sw_ports {
@@ -305,7 +290,7 @@ set bus 0.8
 set sw_bottom [expr {$cb_y - 7.6}]
 set xs [expr {0.5 - $sw_left}]
 set y 0.5
-box [int1::snap $xs]um ${y}um [int1::snap $xs]um ${y}um
+box [lay::snap $xs]um ${y}um [lay::snap $xs]um ${y}um
 getcell int1_dac child 0 0
 select clear
 set dac_y $y
@@ -320,7 +305,7 @@ lappend boots {tn  bp_n es  esb}    ;# xtn_n
 lappend boots {tp  bp_n ex  exb}    ;# xtp_n
 set boot_y {}
 foreach b $boots {
-    box [int1::snap $xs]um [int1::snap $y]um [int1::snap $xs]um [int1::snap $y]um
+    box [lay::snap $xs]um [lay::snap $y]um [lay::snap $xs]um [lay::snap $y]um
     getcell int1_swboot child 0 0
     select clear
     lappend boot_y $y
@@ -377,7 +362,7 @@ for {set r 0} {$r < 7} {incr r} {
     for {set c 0} {$c < 10} {incr c} {
         set cx [expr {$x0 + $c * $pitch_x}]
         set cy [expr {$y0 + $r * $pitch_y}]
-        box [int1::snap $cx]um [int1::snap $cy]um [int1::snap $cx]um [int1::snap $cy]um
+        box [lay::snap $cx]um [lay::snap $cy]um [lay::snap $cx]um [lay::snap $cy]um
         getcell $unit child 0 0
         select clear
         if {$r == 0 || $r == 6 || $c == 0 || $c == 9} continue
@@ -387,18 +372,18 @@ for {set r 0} {$r < 7} {incr r} {
             # Ci1 plates join their right neighbour on TopMetal1 and metal5 across the gap; only
             # the row's last unit goes out to the buses
             if {[lindex $pattern [expr {$r - 1}] $c] ne $letter} {error "Ci1 row $r is not one set"}
-            int1::rect m6 [expr {$cx + 6.0}] [expr {$cy - 1.0}] [expr {$cx + $pitch_x - 6.0}] [expr {$cy + 1.0}]
-            int1::rect m5 [expr {$cx + 7.0}] [expr {$cy - 2.0}] [expr {$cx + $pitch_x - 7.0}] [expr {$cy + 2.0}]
+            lay::rect m6 [expr {$cx + 6.0}] [expr {$cy - 1.0}] [expr {$cx + $pitch_x - 6.0}] [expr {$cy + 1.0}]
+            lay::rect m5 [expr {$cx + 7.0}] [expr {$cy - 2.0}] [expr {$cx + $pitch_x - 7.0}] [expr {$cy + 2.0}]
             continue
         }
         # top plate: TopVia2 onto the row's TopMetal2 track
         set yt [expr {$cy + $side * 3.5}]
-        int1::square via6 $cx $yt 1.0
+        lay::square via6 $cx $yt 1.0
         dict lappend top_x "$r $top" $cx
         # bottom plate: a metal5 tab into the gap on the right, Via4 0.81 um clear of the MIM
         set yb [expr {$cy + $side * 1.5}]
-        int1::rect m5 [expr {$cx + 7.0}] [expr {$yb - 0.3}] [expr {$cx + 8.05}] [expr {$yb + 0.3}]
-        int1::square via4 [expr {$cx + 7.8}] $yb 0.2
+        lay::rect m5 [expr {$cx + 7.0}] [expr {$yb - 0.3}] [expr {$cx + 8.05}] [expr {$yb + 0.3}]
+        lay::square via4 [expr {$cx + 7.8}] $yb 0.2
         dict lappend bottom_x "$r $bottom" [expr {$cx + 7.8}]
     }
 }
@@ -425,27 +410,27 @@ dict for {key spots} $bottom_x {
         int1::hwire m4 $yb [tcl::mathfunc::min {*}$spots] $xb 0.6
         lappend m4_rows $yb $net
     }
-    int1::square via3 $xb $yb 0.1
+    lay::square via3 $xb $yb 0.1
 }
 
 # dummy ring: its plates joined on metal5 and on TopMetal1
 set xlast [expr {$x0 + 9 * $pitch_x}]
 set ylast [expr {$y0 + 6 * $pitch_y}]
 foreach {a b c d} [list $x0 $y0 $xlast $y0  $x0 $ylast $xlast $ylast  $x0 $y0 $x0 $ylast  $xlast $y0 $xlast $ylast] {
-    int1::rect m5 [expr {$a - 7.345}] [expr {$b - 7.345}] [expr {$c + 7.345}] [expr {$d + 7.345}]
-    int1::rect m6 [expr {$a - 6.545}] [expr {$b - 6.545}] [expr {$c + 6.545}] [expr {$d + 6.545}]
+    lay::rect m5 [expr {$a - 7.345}] [expr {$b - 7.345}] [expr {$c + 7.345}] [expr {$d + 7.345}]
+    lay::rect m6 [expr {$a - 6.545}] [expr {$b - 6.545}] [expr {$c + 6.545}] [expr {$d + 6.545}]
 }
 
 # ---- SUPPLY STRAPS UNDER THE ARRAY ----
 
 # vss (metal5) touches the ring's metal5; TopVia1 on it, 1.6 um from the MIM contacts, takes
 # the ring's TopMetal1 down
-int1::rect m5 [expr {[dict get $xbus_left vss] - 0.6}] [expr {$ya - 2.6}] [expr {[dict get $xbus_right vss] + 0.6}] $ya
-int1::rect m5 [expr {[dict get $xbus_left vdd] - 0.6}] [expr {$ya - 5.0}] [expr {[dict get $xbus_right vdd] + 0.6}] [expr {$ya - 3.2}]
+lay::rect m5 [expr {[dict get $xbus_left vss] - 0.6}] [expr {$ya - 2.6}] [expr {[dict get $xbus_right vss] + 0.6}] $ya
+lay::rect m5 [expr {[dict get $xbus_left vdd] - 0.6}] [expr {$ya - 5.0}] [expr {[dict get $xbus_right vdd] + 0.6}] [expr {$ya - 3.2}]
 foreach c {0 3 6 9} {
     set cx [expr {$x0 + $c * $pitch_x}]
-    int1::rect m6 [expr {$cx - 1.0}] [expr {$ya - 2.2}] [expr {$cx + 1.0}] [expr {$y0 - 6.0}]
-    int1::square via5 $cx [expr {$ya - 1.2}] 0.4
+    lay::rect m6 [expr {$cx - 1.0}] [expr {$ya - 2.2}] [expr {$cx + 1.0}] [expr {$y0 - 6.0}]
+    lay::square via5 $cx [expr {$ya - 1.2}] 0.4
 }
 foreach side {left right} {
     int1::stack [dict get [set xbus_$side] vss] [expr {$ya - 1.3}] 3 5
@@ -461,7 +446,7 @@ proc int1::reach {lanes map xfrom yoff buses} {
         set target [dict get $map $net]
         set xb [dict get $buses $target]
         int1::hwire m4 [expr {$yoff + $y}] $xfrom $xb 0.3
-        int1::square via3 $xb [expr {$yoff + $y}] 0.1
+        lay::square via3 $xb [expr {$yoff + $y}] 0.1
     }
 }
 
@@ -482,13 +467,13 @@ dict for {net xb} $xbus_left {
 
 set xt [expr {$xr_edge - $tsw_width}]
 set yt 0.5
-box [int1::snap $xt]um ${yt}um [int1::snap $xt]um ${yt}um
+box [lay::snap $xt]um ${yt}um [lay::snap $xt]um ${yt}um
 getcell int1_tsw child 0 0
 select clear
 dict for {net y} $tsw_lane {
     set xb [dict get $xbus_right $net]
     int1::hwire m4 [expr {$yt + $y}] [expr {$xt + $tsw_width - 0.3}] $xb 0.3
-    int1::square via3 $xb [expr {$yt + $y}] 0.1
+    lay::square via3 $xb [expr {$yt + $y}] 0.1
 }
 
 # ---- OTA1 AND ITS CHANNEL ----
@@ -500,7 +485,7 @@ set ota_nets {vdd vdd vss vss inp vg_p inn vg_n outp outn outn outp ph1 ph1 ph2 
 set xo [expr {[lindex [dict values $xbus_right] end] + 3.0 - $ota_x1}]
 set lane_y 1.0
 set yo [expr {$lane_y + 0.6 * [llength $ota_nets] / 2 + 1.0 - $ota_y1}]
-box [int1::snap $xo]um [int1::snap $yo]um [int1::snap $xo]um [int1::snap $yo]um
+box [lay::snap $xo]um [lay::snap $yo]um [lay::snap $xo]um [lay::snap $yo]um
 getcell ota1 child 0 0
 select clear
 set y $lane_y
@@ -526,19 +511,19 @@ foreach {port net} $ota_nets {
             if {abs($busy - $py) >= 0.75} continue
             if {$other ne $net} {error "OTA1 port $port at y = $py meets the array's metal4 of $other"}
             # its own net's stack: fill the notch between the two
-            int1::rect m4 [expr {$xb - 0.3}] [expr {min($busy, $py)}] [expr {$xb + 0.3}] [expr {max($busy, $py)}]
+            lay::rect m4 [expr {$xb - 0.3}] [expr {min($busy, $py)}] [expr {$xb + 0.3}] [expr {max($busy, $py)}]
         }
         int1::hwire m4 $py $xb $px 0.3
-        int1::square via3 $xb $py 0.1
+        lay::square via3 $xb $py 0.1
         continue
     } elseif {$layer ne "metal3"} {
         error "OTA1 port $port is on $layer"
     }
     set xb [dict get $xbus_right $net]
     int1::vwire m3 $px $y $py 0.3
-    int1::square via2 $px $y 0.1
+    lay::square via2 $px $y 0.1
     int1::hwire m2 $y $xb $px 0.3
-    int1::square via2 $xb $y 0.1
+    lay::square via2 $xb $y 0.1
     set y [expr {$y + 0.6}]
 }
 foreach port {vcmo ib ph1b ph2b rstb} {

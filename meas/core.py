@@ -152,7 +152,7 @@ def time_mean(t, x, t0, t1):
 def sample_before(t, x, edges, lead):
     """x at `lead` seconds before each edge: the value a stage holds just before an edge ends it."""
     if not lead > 0:
-        raise MeasureError("the lead before the edges must be positive")
+        raise MeasureError("the offset before the edges must be positive")
     edges = np.asarray(edges, float)
     if edges.size == 0:
         raise MeasureError("no edges to sample before")

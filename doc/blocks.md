@@ -86,6 +86,8 @@ int1: Cs1 = 1.1 pF (4 units of 0.275 pF), Ci1 = 4.4 pF (16 units) per side, bott
 ph1d from INP/INN (ein) or the test level (es straight, ex crossed), DAC on Cs1's bottom plate on da / db
 (VREFP and VREFN), top plate to vcmi on ph1 and to the virtual ground on ph2; rst holds the virtual
 grounds at vcmi and shorts the outputs together, so Ci1 starts empty of differential charge.
+int1 is drawn (layout/int1.tcl, OTA1 from layout/ota1.tcl as its subcell); every bench simulates its
+extraction with the fingers merged, so spice/int1.spice carries no wire loads and serves LVS.
 int2: Cs2 = 0.275 pF, Ci2 = 0.69 pF per side; samples x1 on ph1d, bottom plate to vcmo on ph2d.
 ffsum: Cu = 25 fF, C1 = 200 fF, C2 = 250 fF per side, sampled on ph1d; on en the summing node resets
 to vcmi, the u plates to VCM and the x1, x2 plates to vcmo; rst also holds the summing node at vcmi,

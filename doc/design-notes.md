@@ -32,7 +32,8 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   ctrl or v(ib) (NMOS 0.3/0.3 um, PMOS 0.5/0.13 um) sit between the thresholds at ss_cold, 1.08 V:
   89 kohm at 0.6 V in a single-device sweep, 11 ns on the 0.12 pF cap, within a few per cent of the
   12 ns switch rule and outside it under mismatch. Fix: NMOS 0.5/0.5 um (its threshold is lower at
-  L = 0.5 um) and PMOS 1/0.13 um: worst 33 kohm at 0.6 V, about 4 ns. sw_ron now measures them.
+  L = 0.5 um) and PMOS 1/0.13 um: worst 33 kohm at 0.6 V in the same sweep. sw_ron now measures them
+  with their caps (worst 5.1 ns at ss_cold, the output-side NMOS at 41 kohm).
 - In-band noise of OTA1 against the budget (second look). The .noise estimate of 9.6-12.0 uV rms in
   band (folded, input-referred, worst ss_hot) is over the plan's 6.9 uV, because the kit's PMOS
   flicker noise is about 7 times what the plan assumed. We do not enlarge the pair a third time
@@ -157,10 +158,61 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   capacitors in place of rppd and cap_cmim stopped as before.
   Against a reltol 1e-4 run of the same circuit the kept setting gave the same bitstream over its
   first 100 cycles with the held x1 within 121 uV (0.08 % of its 161 mV peak) and x2 within 425 uV;
-  the previous setting gave 127 uV and 354 uV. RESULT221
+  the previous setting gave 127 uV and 354 uV. Over the whole 221 cycles at tt the kept setting gave
+  the same bitstream as the reference, x1 within 121 uV (0.07 % of its peak), with 1950 iterations a
+  cycle. At ss_cold its bitstream leaves the reference's at cycle 123, with x1 within 298 uV (0.23 %)
+  and x2 within 1.8 mV before it; the previous setting leaves it at cycle 167, with 324 uV and 1.0 mV.
+  The mean over the 200 counted cycles is the same in all three (0.750). So at ss_cold the check of
+  the same bitstream and 0.1 % is met by neither setting: the reltol 1e-4 run is not exact enough to
+  judge there, and we keep trtol 20 on the strength of tt and the equal means.
 - The idle devices stay: about 90 of the 386 (the test-level switches, the OTAs' reset amplifiers,
   the test gating in selgate) do not switch in normal mode but are evaluated at every iteration. Their
   removal needs another test multiplexer, which is an architecture change.
+
+## layout
+- OTA1 (layout/ota1.tcl) and int1 (layout/int1.tcl, OTA1 as its subcell) are drawn with the kit's
+  devices placed and wired by the scripts. Magic writes a device a finger (OTA1 200 fingers, int1 292),
+  which would make every modulator run much slower, so the simulated view is the project's own:
+  tools/merge_fingers.py merges the fingers of each device back into one with the schematic's ng and
+  total width and keeps every extracted capacitor. The merged int1 has 107 MOS against 108 in the
+  schematic (OTA1's two parallel reset devices Mr1/Mr2 become one of ng = 2). mod_dc at tt cost 3.4 %
+  more CPU with int1 extracted than with its schematic (both at once on a busy machine).
+- Magic writes rppd without the EXTBlock marker; a read-only GDS cell adds it. Magic returns 0 after a
+  script error, so the build reads its log. signoff extract refuses to run while `extracted` names a
+  file that does not exist yet, so the configurations take the path from [vars] and the build blanks
+  it (-D view=) for the extraction.
+- The Ci1 units were first interleaved with Cs1; each virtual ground's track then crossed the other's
+  plates and vg_p carried 231 fF. Fix: Ci1 in whole rows (P, N, Cs1, N, P from the bottom), centroids
+  still at the array centre: vg_p 130.9 fF, vg_n 140.2 fF, of which OTA1's input wiring is 46.9 and
+  39.2 fF (mostly the gate bars over the tail). That is over the plan's 10 % of Cs1 (110 fF) and
+  stands in signoff/pending; int1_settling holds 0.013 % at ss_hot on the extraction.
+- int1_settle on the extraction with the DAC closing 23 ns late reads 0.108 % at ss_hot and 0.109 % at
+  ss_cold 90 ns after the phase opens (not a row; 75 ns after the decision it is 0.096 % and 0.0075 %).
+
+## corner crossings
+- `make crossings` (tools/crossings.toml) ran each block's shortest bench once at ss 1.32 V -20 C,
+  ff 1.08 V 110 C, ff 1.32 V 110 C, ss MOS with bcs passives (1.08 V, -20 C) and ff MOS with wcs
+  passives (1.32 V, -20 C), OTA1 extracted and the rest schematic. Every row held but one:
+  ota1_gain reads 52.7 dB at ff 1.08 V 110 C and 53.0 dB at ff 1.32 V 110 C (row 55 dB; 59.3 dB or
+  more at the sign-off corners), with ota1_pm at 55.3 and 55.8 deg there. The output stage's short
+  channels (M5 0.5 um, M2 1 um) lose their output resistance when fast and hot. A longer output
+  stage means drawing OTA1 and int1 again, so the case stands in signoff/pending; at a gain of 430
+  the integrator's leakage is far below 1/OSR.
+- Figures at the crossings (same run, schematic but for OTA1): clk_gap 2.60-3.93 ns; comp_res
+  3.35-5.94 ns with q = qb for 0 ns; int1_settle 0.0028-0.0076 %; switch_ronc 0.72-5.06 ns;
+  int1_path_ron 0.81-1.83 kohm; ota2_pm 63.2-82.5 deg; common-mode margins 94.5-106.5 deg;
+  bias_op vcmi 0.252-0.254 V, vcmo 0.351-0.353 V.
+- The first crossing run found q = qb for 9-300 ns in comp_res at the fast hot crossings. Cause: the
+  bench's operating point left the latch at its midpoint until the first strobe. Fix: the deck starts
+  the latch from a defined state (.ic) and en high; 0 ns at every corner and crossing.
+
+## mismatch
+- Fixed-seed mismatch, 30 samples each: OTA1 input offset sigma 0.44 mV at tt (ota1_offset, DC sweep,
+  schematic); comparator offset sigma 3.18 mV at tt (comp_offset, CI run of 2026-12-23) and 3.15 mV at
+  ss_hot (signoff sim --samples 30, outside CI), hysteresis within 0.2 mV; tdiv ratio 0.124 % worst,
+  sigma 0.028 % at tt. The loaded divider (mod_test, tt) reads -0.35 % at TSEL = 0 and -0.27 % at
+  TSEL = 1 against half the reference, from the sampling charge that ffsum's u plate and swboot draw
+  from the taps; the self-test window takes it with the mismatch.
 
 ## benches
 - int1_settle, first run: the integrator's output common mode sat near 0 V and the steps came out
