@@ -223,3 +223,6 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   non-existent node" in some runs), so the first strobe could find q already at its value and the
   resolve time could not be taken. Fix: the first strobe primes the latch with a -10 mV input and is
   not timed (the deck's tmd marks the timed strobes).
+- mod_recover, first whole sign-off with int1 extracted: both runs stopped with "IC on non-existent
+  node - xdut.xint1.xota.ctrl". Cause: the extraction is flat, so OTA1's control node inside int1 is
+  named xota_ctrl. Fix: the deck's .ic uses that name; recovery 5 and 14 cycles at tt.
