@@ -207,8 +207,8 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   the latch from a defined state (.ic) and en high; 0 ns at every corner and crossing.
 
 ## mismatch
-- Fixed-seed mismatch, 30 samples each: OTA1 input offset sigma 0.44 mV at tt (ota1_offset, DC sweep,
-  schematic); comparator offset sigma 3.18 mV at tt (comp_offset, CI run of 2026-12-23) and 3.15 mV at
+- Fixed-seed mismatch, 30 samples each: OTA1 input offset sigma 0.35 mV at tt and 0.36 mV at ss_hot (ota1_offset, DC sweep,
+  extracted OTA1, whole sign-off of 2026-12-24; 0.44 mV on the schematic); comparator offset sigma 3.18 mV at tt (comp_offset, CI run of 2026-12-23) and 3.15 mV at
   ss_hot (signoff sim --samples 30, outside CI), hysteresis within 0.2 mV; tdiv ratio 0.124 % worst,
   sigma 0.028 % at tt. The loaded divider (mod_test, tt) reads -0.35 % at TSEL = 0 and -0.27 % at
   TSEL = 1 against half the reference, from the sampling charge that ffsum's u plate and swboot draw
