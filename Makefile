@@ -4,6 +4,7 @@
 #   make netlists   only the leaf-cell netlists (build/xschem/CELL.spice)
 #   make layout     the drawn blocks (build/layout/CELL.gds)
 #   make crossings  each block's shortest bench at the corner crossings, outside CI
+#   make sndr-long  the transistor SNDR over 4096 cycles at tt, outside CI (about 3.7 CPU hours)
 
 SHELL := /bin/bash
 CELLS := ota1 ota2 comp clkgen dacgate selgate bias swboot swn swn2 swn4 swnl swnl2 swp swp4 swt tdiv
@@ -15,14 +16,14 @@ export PDK := ihp-sg13g2
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 EXTRACTED := build/extracted/ota1.merged.spice build/extracted/int1.merged.spice
 
-.PHONY: all netlists main test unit signoff pending check-env clean venv crossings
+.PHONY: all netlists main test unit signoff pending check-env clean venv crossings sndr-long
 
 all: netlists main
 
 check-env:
 	@if [ -z "$(PDK_ROOT)" ]; then echo "error: PDK_ROOT is not set (the kit is under \$$PDK_ROOT/ihp-sg13g2)" >&2; exit 2; fi
 	@if [ ! -d "$(PDK_ROOT)/ihp-sg13g2" ]; then echo "error: $(PDK_ROOT)/ihp-sg13g2 is missing" >&2; exit 2; fi
-	@for t in xschem ngspice magic signoff; do command -v $$t >/dev/null || { echo "error: $$t is not on PATH" >&2; exit 2; }; done
+	@for t in xschem ngspice magic signoff iverilog vvp verilator yosys openroad; do command -v $$t >/dev/null || { echo "error: $$t is not on PATH" >&2; exit 2; }; done
 
 venv: $(PY)
 $(PY):
@@ -72,6 +73,10 @@ crossings: netlists $(EXTRACTED)
 	    > build/crossings/$$b.log 2>&1 ) & \
 	done; wait; cat build/crossings/*.log | grep -E '^[a-z0-9_]+ [a-z_]+: |^row '
 
+sndr-long: netlists $(EXTRACTED)
+	@mkdir -p build/logs
+	signoff sim tools/sndr_long.toml mod_sndr_long --corner tt 2>&1 | tee build/logs/sndr-long.log
+
 clean:
 	rm -rf build
 
@@ -103,6 +108,14 @@ build/extracted/ota1.merged.spice: build/layout/ota1.gds build/xschem/ota1.spice
 	signoff extract signoff/ota1.toml -D view= ota1
 	$(PY) tools/merge_fingers.py build/extracted/ota1.spice $@
 
+
+# The datasheet's curves in doc/img, from a whole sign-off run (generated files, committed with
+# tools/plots.py, their generator): make plots RUN=build/signoff/pelsupplymod
+RUN ?= build/signoff/pelsupplymod
+.PHONY: plots
+plots: | $(PY)
+	@test -f $(RUN)/report.json || { echo "error: $(RUN)/report.json is missing (not a sign-off run)" >&2; exit 2; }
+	$(PY) tools/plots.py $(RUN) doc/img
 
 # The pictures in doc/img are made by this rule (generated files, committed with their generator).
 layout-png: doc/img/layout_ota1.png doc/img/layout_int1.png

@@ -1,7 +1,8 @@
 ota1_offset: OTA1 input-referred offset, DC sweep of the differential input
 * RST is held high so that the reset amplifier closes the common-mode loop at DC, where the switched
 * CMFB capacitors are open. The differential path is the one of normal operation. inn sits at vcmi and
-* inp is swept around it; Vos is -vid where outp - outn crosses zero.
+* inp is swept around it; Vos is -vid where outp - outn crosses zero, and gain_db the slope there (the
+* differential DC gain at the OTA's own operating point, for the model's Monte Carlo).
 
 Vsup vdds 0 {vdd}
 Rsup vdds vdd 1
@@ -29,5 +30,9 @@ let vout = v(outp) - v(outn)
 meas dc vz when vout=0 cross=1
 let offset_mv = -vz * 1e3
 echo "offset_mv = $&offset_mv"
+let gain = deriv(vout)
+meas dc gz find gain when vout=0 cross=1
+let gain_db = db(gz)
+echo "gain_db = $&gain_db"
 .endc
 .end

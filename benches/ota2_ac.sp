@@ -1,4 +1,4 @@
-* ota2_ac: OTA2 in the second integrator's integration phase: open-loop gain, loop gain, supply current, CMFB point
+* ota2_ac: OTA2 in the second integrator's integration phase: open-loop gain, loop gain, supply current, CMFB point, noise
 *
 * The OTA sits as in int2 during ph2: Cs2 = 0.275 pF per side with its bottom plate at vcmo through an
 * estimated 5 kohm of charge-transfer switches, Ci2 = 0.69 pF from each output to the opposite input,
@@ -98,6 +98,8 @@ alter rctl = 10meg
 alter vrst dc = 0
 alter vrstb dc = @vsup[dc]
 setplot const
+let sw = 0
+let bfu = 0
 let vtarget = tran1.vocm_v
 let lo = tran1.vctrl_v - 0.1
 let hi = tran1.vctrl_v + 0.1
@@ -140,6 +142,7 @@ set wr_vecnames
 wrdata ota_ac.dat A T
 let tmag = mag(T)
 meas ac bfu_hz when tmag=1 fall=1
+let const.bfu = bfu_hz
 * ---- 3b. AC, common-mode loop: it closes inside the OTA (Cm from each output to ctrl, ctrl on the
 * output stage's PMOS gates), where no series source can break it. A current into ctrl, then a common-mode
 * current into the outputs, give the two-port between ctrl and the output common mode; the post script
@@ -159,5 +162,21 @@ let z22 = (v(outp) + v(outn))/2
 wrdata ota_cm.dat z11 z12 z21 z22
 alter icmp acmag = 0
 alter icmn acmag = 0
+* ---- 4. .noise (estimates), as in ota1_ac: input-referred, virtual grounds tied to vcmi for AC; the
+* white density and the 1/f part from 78 Hz to 20 kHz, for the model's second integrator ----
+alter vzp acmag = 1
+alter vzn acmag = 0
+alter lvgp = 1e-12
+alter lvgn = 1e-12
+delete all
+noise v(outp,outn) vzp dec 10 100k 10meg
+setplot previous
+let const.sw = vecmin(inoise_spectrum)
+noise v(outp,outn) vzp dec 20 78 20k
+let p1f = inoise_total^2 - const.sw^2*(20e3 - 78)
+let noise_white_nv_est = const.sw*1e9
+let noise_1f_uv_est = sqrt(p1f)*1e6
+echo "noise_white_nv_est = $&noise_white_nv_est"
+echo "noise_1f_uv_est = $&noise_1f_uv_est"
 .endc
 .end

@@ -7,7 +7,7 @@ of that round). Each finding is listed with the case that fails, how bad it is, 
 about it, and the run that covers it. Rows named here are signoff rows of
 ``signoff/pelsupplymod.toml`` or of the drawn blocks' configurations. Severity is *high* where a part
 or the sign-off would fail, *medium* where a figure loses its margin or cannot be shown, *low* where
-only cost or clarity suffers. Items not built yet stand in ``signoff/pending``.
+only cost or clarity suffers. Figures not met stand in ``signoff/pending`` with their reasons.
 
 .. list-table::
    :header-rows: 1
@@ -58,8 +58,9 @@ only cost or clarity suffers. Items not built yet stand in ``signoff/pending``.
      - high
      - Cs1 = 1.1 pF; the folded OTA1 noise is printed by ota1_ac (estimates) for the model to inject
        per sample. OTA1's in-band figure is still over its budget (signoff/pending).
-     - ota1_ac prints noise_white_nv_est and noise_inband_uv_est; the model bench model_sndr follows
-       the model.
+     - ota1_ac and ota2_ac print their .noise estimates; model_sndr injects each folded term a sample
+       and prints it beside sndr_db (noise_ktc1_inband_uv, noise_ota1_white_inband_uv_est,
+       noise_ota1_flicker_inband_uv_est), row sndr at every corner.
    * - DR-7
      - TSEL drove nothing, so the -0.5 FS level never existed and the self-test could not pass.
      - high
@@ -76,7 +77,8 @@ only cost or clarity suffers. Items not built yet stand in ``signoff/pending``.
      - high
      - The model carries OTA1 offset (sigma from ota1_offset); the logic bench feeds streams at each
        bound +-1, all zeros, 2048 ones and all ones.
-     - selftest and logic_tb with the planted bound fault (signoff/pending until the logic exists).
+     - selftest at every corner with OTA1 offset at 0 and +-3 sigma, row selftest; logic_tb, row
+       logic_bench, catches the planted fault window_bound_doubled; selftest catches tdiv_tap_off.
    * - DR-10
      - After a supply ramp the OTA inputs have no DC path and the CMFB needs about 24 cycles.
      - high
@@ -95,7 +97,9 @@ only cost or clarity suffers. Items not built yet stand in ``signoff/pending``.
        model.
      - medium
      - 2^18 samples, Blackman-Harris window, DC and +-4 signal bins excluded, eight input bins averaged.
-     - model_ideal (with the model).
+     - model_ideal prints each bin's SQNR beside the average, row model_sqnr; the estimator's tests
+       (tests/test_spectrum.py). The honest eight-bin figure is 84.76 dB, under the row: listed in
+       signoff/pending with its attempts.
    * - DR-13
      - The CMFB transmission gates of both OTAs (0.3/0.3 NMOS, 0.5/0.13 PMOS) sit between the
        thresholds at 1.08 V, ss, -20 C, with tens of ns on the switched cap and no bench measuring them.
@@ -108,7 +112,8 @@ only cost or clarity suffers. Items not built yet stand in ``signoff/pending``.
        the loaded ratio by up to about 0.4 %.
      - medium
      - The ratio is taken from the loaded circuit and over fixed-seed mismatch; the self-test window
-       takes their sum (loaded -0.35 % and -0.27 % at tt, mismatch 0.124 % worst of 30).
+       takes their sum (loaded up to -0.63 % at ss_hot, TSEL = 1; mismatch 0.124 % worst of 30): a
+       half-width of 20 counts.
      - mod_test prints the loaded ratio at both TSEL values; tdiv_op with 30 mismatch samples, row
        tdiv_ratio_mismatch.
    * - DR-15
@@ -117,14 +122,15 @@ only cost or clarity suffers. Items not built yet stand in ``signoff/pending``.
      - medium
      - x1 is sampled once a cycle, at the end of the integration phase, in the transistors and the
        model.
-     - mod_swing and mod_agree.
+     - mod_swing; mod_agree prints x1_rms_v (transistors) and x1_rms_model_v, row model_agreement.
    * - DR-16
      - The settling row's step is made with 0.95/0.15 V references that the circuit never has, so a
        model fitted to it gets a wrong time constant.
      - medium
      - The row keeps its step; int1_settle also makes the largest loop step and a small one at the
        real references.
-     - int1_settle prints both, for the model's time constant and slew.
+     - int1_settle prints tau and slew of both; model_sndr, selftest and mod_agree simulate it at their
+       corner and print param_tau1_ns and param_slew1_v_us.
    * - DR-17
      - 3.1-4.4 s of CPU a cycle alone and 4.6-5.8 s under CI load against 0.7 s planned; CI took
        5,500 s before any layout, model or logic.
@@ -145,8 +151,9 @@ only cost or clarity suffers. Items not built yet stand in ``signoff/pending``.
      - A plain deck's post script has no block simulations, so mod_agree cannot give the model its
        parameters.
      - medium
-     - mod_agree becomes a command bench that lists its cells when the model is built.
-     - mod_agree (with the model).
+     - mod_agree is a command bench that lists its cells, runs the transistor sine and then the model
+       with its blocks simulated at tt.
+     - mod_agree prints the parameters it used, rows power and model_agreement.
    * - DR-20
      - Magic writes a device a finger, so the extracted int1 has 2.7 times the schematic's devices and
        the modulator costs about 47 % more a cycle.
@@ -161,7 +168,7 @@ only cost or clarity suffers. Items not built yet stand in ``signoff/pending``.
      - medium
      - The comparator offset by bisection in one run and OTA1's offset and gain from an operating point
        and AC (ota1_offset is the DC sweep).
-     - model_mc prints its CPU a sample (with the model).
+     - model_mc prints cpu_s a sample, row mc_yield (200 samples at ss_hot).
    * - DR-22
      - The modulator runs, the Monte Carlo, a Ci1 fault on the 533-cycle run and the drawn blocks'
        configurations in series come to about 115 minutes.
@@ -202,10 +209,11 @@ only cost or clarity suffers. Items not built yet stand in ``signoff/pending``.
      - high
      - Entry to test mode or any synchronised change of test_sel clears test_pass and restarts the
        reset, the settling cycles and the count.
-     - logic_tb case (signoff/pending until the logic exists).
+     - logic_tb cases level_change_clears_pass and level_change_second_fails, row logic_bench.
    * - S-3
      - Nothing resets the modulator at power-up in normal mode.
      - high
      - mod_rst is high while rst_n is low and for at least 4 cycles after, whatever test_en is; the
        summing node is held at vcmi by RST and by en.
-     - logic_tb check (pending with the logic); mod_recover, row recovery, on transistors.
+     - logic_tb checks powerup_mod_rst_async and powerup_mod_rst_cycles, row logic_bench; the reset
+       test, row logic_reset; mod_recover, row recovery, on transistors.

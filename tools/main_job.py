@@ -2,8 +2,8 @@
 DC input of +0.5 FS and a -6 dBFS 10 kHz sine.
 
 Runs the benches mod_dc (u = +0.5) and mod_agree side by side through `signoff sim` (transistors, tt:
-the drawn blocks as extracted, the rest as schematics), prints the mean output and the bitstream's
-figures, and writes doc/img/main_tt.png (integrator outputs and DOUT of the sine run). That PNG is a
+the drawn blocks as extracted, the rest as schematics; mod_agree then runs the model at tt on the same
+sine), prints the mean output, the bitstream's figures and the model's agreement, and writes doc/img/main_tt.png (integrator outputs and DOUT of the sine run). That PNG is a
 generated file: this script is its generator.
 """
 import subprocess
@@ -20,8 +20,6 @@ CONFIG = "signoff/pelsupplymod.toml"
 RUNS = Path("build/signoff")
 
 
-# Rows whose figure comes from a part not built yet (the model): signoff sim prints them as not measured.
-NOT_BUILT = {"model_agreement"}
 
 
 def start(bench, *extra):
@@ -32,7 +30,7 @@ def start(bench, *extra):
 
 def wait_all(runs, every=60):
     """Wait for the runs, printing progress every `every` seconds; stop on a simulator error, a missing
-    bench line, or a row left without a value other than those of NOT_BUILT."""
+    bench line, or a row left without a value."""
     t0 = time.monotonic()
     report_at = every
     while any(p.poll() is None for _, p in runs):
@@ -47,7 +45,7 @@ def wait_all(runs, every=60):
         lines = out.splitlines()
         unmeasured = [l.split()[1].rstrip(",") for l in lines if l.startswith("row ") and "not measured" in l]
         bad = (not any(l.startswith(f"{bench} tt") for l in lines) or "ngspice:" in out
-               or any(row not in NOT_BUILT for row in unmeasured))
+               or unmeasured)
         if bad:
             print(err, end="", file=sys.stderr)
             sys.exit(f"error: signoff sim {bench} failed")
@@ -112,7 +110,7 @@ def report_sine(run):
 def main():
     wait_all([start("mod_dc", "--at", "u=0.5"), start("mod_agree")])
     report_dc(run_dir("mod_dc", "tt_u_0.5"))
-    report_sine(run_dir("mod_agree", "tt"))
+    report_sine(run_dir("mod_agree", "tt/mod_agree"))
 
 
 if __name__ == "__main__":

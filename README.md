@@ -85,36 +85,32 @@ From the whole sign-off run of 2026-12-24 (.ci/run in a clean clone of commit 73
 | ota1: ota1_gain | at least 55 dB | 59.333 dB | ss_hot | layout | met | ota1_ac |
 <!-- results:end -->
 
-In that table 'configured' and 'layout' are signoff's words for the drawn blocks' extractions (the
-project's merged one, and Magic's own in the blocks' configurations). signoff says 'schematic' for a
-run in which any block is simulated from its schematic: every modulator run and int1_settle there
-simulate OTA1 and int1 as extracted and the other blocks as schematics with estimated wire loads.
-
 What is built: every analog block as transistors, the whole modulator converting at every corner of
-the sign-off, the benches of every transistor row, and the layouts of OTA1 and of the first integrator
-around it (layout/ota1.tcl, layout/int1.tcl), each with its own sign-off configuration (DRC, LVS, its
-row on the extraction) and simulated as extracted, fingers merged, wherever the modulator runs. What
-is not built yet, and every row or budget not met, stands in `signoff/pending` with its reason: the
-behavioural model and the rows it carries (SNDR, Monte Carlo yield, ideal-loop slope and SQNR, model
-agreement), the self-test logic and its rows, two of the four planted faults, the OTA1 in-band noise
-budget (a .noise estimate), the virtual grounds' wiring budget, OTA1's gain at the fast hot
-crossings, and the simulation cost. The design review's table is
-[doc/design_review.rst](doc/design_review.rst); design failures met, with cause and fix, and the
-measurements behind the simulation settings are in [doc/design-notes.md](doc/design-notes.md).
+the sign-off, the layouts of OTA1 and of the first integrator around it (each with its own sign-off
+configuration and simulated as extracted, fingers merged, wherever the modulator runs), the
+behavioural model (model/) with its benches, the self-test logic (rtl/selftest.sv) with its
+self-checking testbench and its run through the stock OpenROAD flow (flow/), and four planted faults
+(OTA2's Miller capacitor, a Cs1 unit crossed in int1's layout, a divider tap one unit off, the
+self-test window's upper bound doubled). Every row or budget not met stands in `signoff/pending` with
+its reason and, where it has them, its attempts. The datasheet is [doc/datasheet.md](doc/datasheet.md);
+the design review's table is [doc/design_review.rst](doc/design_review.rst); design failures met, with
+cause and fix, and the measurements behind the simulation settings and the model are in
+[doc/design-notes.md](doc/design-notes.md).
 
-CI time: the whole of `.ci/run` (build, layouts and extractions, tests, the three configurations side by
-side) took 3954 s of wall time on this machine's 8 cores in the run above (5500 s before this round),
-against the 30 to 45 minutes aimed at. The modulator runs cost 3.0-3.3 s of CPU a clock cycle there
-(mod_dc cpu_s_cycle, 8 runs at once; 4.6-5.8 s before) against the 1.5 s budget. Both misses stand in
-signoff/pending; the attempts behind the figures are in the design notes, "simulation".
+<!-- citime:begin -->
+CI time: the whole of `.ci/run` took 3954 s of wall time on this machine's 8 cores in the run of
+2026-12-24 before the model and the logic, against the 30 to 45 minutes aimed at. The modulator runs
+cost 3.0-3.3 s of CPU a clock cycle there (mod_dc cpu_s_cycle, 8 runs at once) against the 1.5 s
+budget. Both misses stand in signoff/pending; the attempts are in the design notes, "simulation".
+<!-- citime:end -->
 
 ## Set-up and use
 
 On a fresh machine of this kind (Debian, with the tools below on PATH and the kit in $PDK_ROOT):
 
     make          # netlists, layouts and extractions, then the main job: the modulator at tt fed
-                  # +0.5 FS DC and a -6 dBFS sine side by side; prints the mean output and the
-                  # bitstream's figures and writes doc/img/main_tt.png
+                  # +0.5 FS DC and a -6 dBFS sine side by side; prints the mean output, the
+                  # bitstream's figures and the model's agreement, and writes doc/img/main_tt.png
     make test     # everything from source, the project's own tests, then `signoff run` whole on each
                   # configuration in signoff/, side by side, and prints signoff/pending (.ci/run calls this)
 
@@ -126,12 +122,16 @@ runs `make test`; it passes from a clean clone with an empty HOME. Tools the pro
   off; `SIGNOFF OPEN` means every failure is on the pending list, which is not a sign-off.
 - ngspice 45 with the kit's OSDI models, xschem (netlists of the leaf cells), Magic (layouts and
   extraction), KLayout and netgen (used by signoff for DRC and LVS), GNU make, Python 3.
+- Icarus Verilog and Verilator (the self-test logic's testbench), Yosys with read_slang and
+  OpenROAD-flow-scripts in $FLOW_HOME (the logic's stock flow on sg13g2_stdcell).
 - The IHP SG13G2 kit under $PDK_ROOT/ihp-sg13g2. A missing PDK_ROOT, tool or netlist stops the build
   with a message and a non-zero exit.
 
 While working, one bench at one corner: `signoff sim signoff/pelsupplymod.toml BENCH --corner tt`.
 Outside CI, `make crossings` runs each block's shortest bench at the corner crossings of
-tools/crossings.toml, and `make layout-png` draws the layouts (KLayout's Python, $PYTHON_EXE).
+tools/crossings.toml, `make sndr-long` the transistor SNDR over 4096 cycles at tt (about 3.7 CPU
+hours), `make layout-png` draws the layouts (KLayout's Python, $PYTHON_EXE), and `make plots` draws the
+datasheet's curves from a whole sign-off run.
 
 ## Layout of the repository
 
@@ -140,9 +140,12 @@ tools/crossings.toml, and `make layout-png` draws the layouts (KLayout's Python,
 | xschem/ | leaf cells: ota1, ota2, comp, clkgen, dacgate, selgate, bias, swboot, swn, swn2, swn4, swnl, swnl2, swp, swp4, swt, tdiv (schematic and symbol; each device's size with its reason beside it) |
 | spice/ | hand-written levels above them: int1, int2, ffsum and the top, pelsupplymod |
 | layout/ | Magic Tcl scripts of the drawn blocks: ota1, int1 (OTA1 as its subcell), shared helpers |
-| benches/ | plain ngspice decks, one a figure group; mod_pins.inc drives the chip's pins as "Architecture and budgets", section 2, states |
+| benches/ | plain ngspice decks, one a figure group (mod_pins.inc drives the chip's pins as "Architecture and budgets", section 2, states), and the command benches of the model and the logic (Python) |
 | meas/ | the project's measurements (post scripts of the benches), with tests in tests/ |
+| model/ | the behavioural model of the loop, its spectrum estimators, and the block simulations that set its parameters at a corner |
+| rtl/ | the self-test logic (SystemVerilog) and its testbenches (rtl/tb/) |
+| flow/ | the stock OpenROAD flow's configuration and constraints for the self-test logic |
 | signoff/ | the sign-off configurations (the modulator, ota1, int1), the locked limits (copies, never edited) and the pending list |
-| tests/ | unit tests of meas/ and of the finger merge, test inputs (tests/cases/), planted faults (tests/faults/) |
-| tools/ | the main job, the port check of the netlists, the finger merge of the extractions, the layout pictures, the crossing corners, and results.py, which writes the results tables of README.md and doc/datasheet.md from a whole sign-off run |
+| tests/ | unit tests of meas/, the model, the logic benches' parsers, the plots and the finger merge, test inputs (tests/cases/), planted faults (tests/faults/) |
+| tools/ | the main job, the port check of the netlists, the finger merge of the extractions, the layout pictures and the datasheet's curves, the crossing corners and the long transistor SNDR, and results.py, which writes the results tables of README.md and doc/datasheet.md from a whole sign-off run |
 | doc/ | blocks and interfaces, datasheet, design notes, design review |

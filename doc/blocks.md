@@ -94,19 +94,46 @@ to vcmi, the u plates to VCM and the x1, x2 plates to vcmo; rst also holds the s
 and it is reset in the 2 ns between ph2's and ph2d's falling edges whatever the comparator did, so a
 node left outside the comparator's input range (it has no other DC path) cannot stop the loop.
 
-## Self-test logic (rtl/selftest.sv, not built yet)
+## Self-test logic (rtl/selftest.sv)
 
-Ports: clk rst_n test_en test_sel dout -> tm_en tm_sel mod_rst test_pass. Rules it must keep, each to be
-checked by the logic's bench (logic_tb) when it is built:
+| port | direction | function |
+|---|---|---|
+| clk | in | the modulator's CLK |
+| rst_n | in | asynchronous reset, active low |
+| test_en, test_sel | in | tester pins, asynchronous to clk, two-flop synchronised |
+| dout | in | DOUT, sampled on clk's rising edge (valid 20 ns after CLK falls, so no synchroniser) |
+| tm_en, tm_sel | out | drive TEST and TSEL (the synchronised tester pins) |
+| mod_rst | out | drives RST |
+| test_pass | out | high once the last measurement's count lies inside the selected level's window |
 
-- test_en and test_sel pass through two-flop synchronisers; tm_en drives TEST and tm_sel drives TSEL.
-- TSEL polarity: tm_sel = 0 selects the +0.5 FS level, window about 3072 ones in 4096 cycles; tm_sel = 1
-  selects -0.5 FS, about 1024 ones. The transistor bench mod_test holds the modulator to this polarity.
-- Entry to test mode, and any synchronised change of test_sel while in test mode, clears test_pass and
-  restarts the whole measurement (modulator reset, 64 settling cycles, 4096 counted cycles), so a second
-  read after a level change reports a new measurement, never the first level's result.
-- mod_rst (which drives RST) is high asynchronously while rst_n is low and for at least 4 clock cycles
-  after rst_n rises, whatever test_en is, so that the modulator starts from reset at power-up in normal
-  mode too; it also pulses on each test-mode (re)start.
-- test_pass rises only when the count lies inside the window of the selected level (DR-9: streams at each
-  window bound +-1, all zeros, 2048 ones and all ones are checked).
+- mod_rst is high while rst_n is low (through a gate, so it needs no clock) and for 6 cycles after
+  rst_n rises in normal mode, 9 in test mode (the release is retimed by two flops). The rule is at
+  least 4, whatever test_en is.
+- Entry to test mode, and every synchronised change of test_sel in test mode, clears test_pass and
+  restarts the measurement: mod_rst for 4 cycles, 64 settling cycles, then the ones of dout are counted
+  over 4096 cycles. test_pass is set one cycle after the last counted cycle when the count is inside
+  the window, and holds until the next restart. Leaving test mode clears it.
+- tm_sel = 0 selects +0.5 FS (3072 ones ideally), tm_sel = 1 selects -0.5 FS (1024). The transistor
+  bench mod_test holds the modulator to this polarity.
+
+### Window
+
+The window is 3072 +- 20 and 1024 +- 20 ones (parameter WINDOW_HALF_WIDTH), inclusive. One count of
+4096 is 2/4096 = 0.49 mFS. The terms that move a good part's count, at their worst over the sign-off
+corners:
+
+| term | source | size | counts |
+|---|---|---|---|
+| OTA1 offset at 3 sigma | ota1_offset, sigma 0.36 mV at ss_hot (30 samples) | 1.08 mV = 2.2 mFS | 4.4 |
+| loaded divider | mod_test tap_err_pct, -0.63 % at ss_hot, TSEL = 1 (ffsum's u plates reset to VCM and draw about 18 nA from the taps) | 3.1 mFS | 6.4 |
+| divider mismatch | tdiv_ratio_mismatch, worst of 30 samples 0.124 % | 0.62 mFS | 1.3 |
+| count end effects | sum(u - v) over the count is the change of x1/(k1 Vref), with x1 <= 0.23 V | 3.7 FS-cycles | 1.8 |
+| margin | | | 4 |
+| total | | | 17.9 |
+
+The half-width of 20 holds these with 2 counts to spare. The noise of a 4096-cycle count is below 0.1
+count (kT/C of Cs1 at 110 C, averaged over the count), the comparator's offset is shaped by the loop and
+moves no count, and a tap taken one unit off moves its level by 1/8 FS, 256 counts, far outside. The
+selftest bench checks the window at every corner with the model's bitstreams at the simulated divider
+level and OTA1 offsets of 0 and +-3 sigma. Its divider is simulated unloaded, so the load term above
+is carried by the analysis and by mod_test, which measures the loaded ratio on transistors.

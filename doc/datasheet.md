@@ -7,8 +7,7 @@ feed-in: STF = 1, NTF = (1 - z^-1)^2. Production self-test from an on-chip divid
 Every figure below names the bench (signoff/pelsupplymod.toml, or the drawn block's own
 configuration) and the corner it comes from, and says whether it is from the schematic (transistors,
 estimated wire loads), the extracted layout (OTA1 and the first integrator, fingers merged) or the
-model. Noise figures from .noise are estimates. Status of each specification row: README.md,
-"Results".
+model. Noise figures from .noise are estimates.
 
 ## Pins
 
@@ -34,6 +33,21 @@ capacitor and bipolar corners (wcs at ss, bcs at ff).
 
 v[n] = sgn(u[n] + 8 x1[n] + 10 x2[n]), x1[n+1] = x1[n] + 0.25 (u[n] - v[n]), x2[n+1] = x2[n] + 0.4 x1[n].
 The mean of DOUT (as +-1) over a record equals the input in FS.
+
+## Results
+
+<!-- results:begin -->
+<!-- results:end -->
+
+## Curves
+
+<!-- curves:begin -->
+<!-- curves:end -->
+
+## Transistor SNDR over 4096 cycles
+
+<!-- sndrlong:begin -->
+<!-- sndrlong:end -->
 
 ## Figures by corner
 

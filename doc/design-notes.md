@@ -210,9 +210,10 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
 - Fixed-seed mismatch, 30 samples each: OTA1 input offset sigma 0.35 mV at tt and 0.36 mV at ss_hot (ota1_offset, DC sweep,
   extracted OTA1, whole sign-off of 2026-12-24; 0.44 mV on the schematic); comparator offset sigma 3.18 mV at tt (comp_offset, CI run of 2026-12-23) and 3.15 mV at
   ss_hot (signoff sim --samples 30, outside CI), hysteresis within 0.2 mV; tdiv ratio 0.124 % worst,
-  sigma 0.028 % at tt. The loaded divider (mod_test, tt) reads -0.35 % at TSEL = 0 and -0.27 % at
-  TSEL = 1 against half the reference, from the sampling charge that ffsum's u plate and swboot draw
-  from the taps; the self-test window takes it with the mismatch.
+  sigma 0.028 % at tt. The loaded divider (mod_test, whole sign-off of 2026-12-24) reads -0.31 to
+  -0.46 % at TSEL = 0 and -0.48 to -0.63 % at TSEL = 1 against half the reference (worst ss_hot), from
+  the sampling charge that ffsum's u plate and swboot draw from the taps; the self-test window takes
+  the worst with the mismatch (block notes, "Self-test logic", "Window").
 
 ## benches
 - int1_settle, first run: the integrator's output common mode sat near 0 V and the steps came out
@@ -226,3 +227,53 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
 - mod_recover, first whole sign-off with int1 extracted: both runs stopped with "IC on non-existent
   node - xdut.xint1.xota.ctrl". Cause: the extraction is flat, so OTA1's control node inside int1 is
   named xota_ctrl. Fix: the deck's .ic uses that name; recovery 5 and 14 cycles at tt.
+
+## model
+- The model (model/loop.py) is the loop's difference equations in volts, with OTA1's and OTA2's
+  finite gain as integrator leakage 1 - 1/A, int1's settling (slew, then one pole, over the time from
+  the DAC closing to 90 ns after the phase opens), kT/C of Cs1 and Cs2 at the corner's temperature,
+  OTA1's and OTA2's .noise densities folded by sampling (S (pi/2) beta fu a sample, and the 1/f part
+  from 78 Hz to 20 kHz injected as white noise of the same in-band power), OTA1's offset and the
+  comparator's offset and hysteresis. Noise comes from numpy's generator with a fixed seed. Each bench
+  that uses it simulates the blocks at its corner through the sign-off's header and netlist (so the
+  extracted OTA1 and int1) and prints every parameter and noise term.
+- The time constant is int1_settle's small step at the real references (tau_small_ns) and the slew
+  rate its largest step (slew_large_v_us). At ss_hot the fitted tau (12.9 ns, from 20 % to 2 % of
+  the step) gives 0.12 % after 87 ns where the same bench reads 0.014 % at 90 ns, so the model's
+  settling error is on the safe side there. At tt the settling term costs nothing that model_sndr
+  resolves (sndr_without_settling_db equals sndr_db).
+- The comparator's offset and hysteresis come from comp_trip: two strobes a trial, the first setting
+  the latch to either sign, eight bisection trials a side in one ngspice run (alterparam and reset keep
+  the mismatch draw). On the schematic without mismatch the hysteresis is below its 0.12 mV step.
+- model_sqnr: the ideal loop gives 84.76 dB averaged over model_ideal's eight input bins (67, 193,
+  331, 449, 577, 709, 839, 967 at 2^18 samples; the first prime past the middle of each eighth of the
+  band, fixed before the first run), 83.4-85.7 dB a bin. The estimator meets its tests (a tone in
+  known noise within 0.3 dB; a rectangular window misses the same case by 51 dB). Attempts: (1) the
+  eight bins above, 84.76 dB; (2) the first 8192 samples left out as a start-up transient, 84.84 dB;
+  (3) 34 bins spread over the band (every fifth prime from 11 to 1013), 85.09 dB on average, 84.07 to
+  85.89 a bin. Random sets of eight of those 34 fall under 85 dB in about a quarter of the cases, so
+  the row's 0.1 dB margin is smaller than the spread of an eight-bin estimate. The loop is the
+  specification's (NTF (1 - z^-1)^2, one bit) and its coefficients do not change an ideal bitstream,
+  so no design change moves this figure. The bins stay as first chosen and the row is listed.
+- model_mc: each of the 200 samples simulates OTA1's offset and DC gain (ota1_offset, the DC sweep's
+  slope at the zero crossing, 61.6 dB at tt against ota1_ac's 61.6 dB), OTA1's AC and .noise (ota1_ac)
+  and the comparator's trip points (comp_trip), then runs the model at 2^16 samples with the sample's
+  seed. Settling and OTA2's gain stay ideal there, because they need int1_settle and ota2_ac (another
+  35 s a sample); model_sndr prints what each costs at ss_hot.
+- Cost: model_sndr about 40 s of CPU a corner, selftest about 45 s, model_mc 17 s a sample with ten
+  bisection trials a side (DR-21's budget is 15 s; eight trials a side are used), model_ideal 4 s.
+
+## self-test logic
+- logic_tb, first Verilator run: mod_rst stayed low while rst_n was low at power-up. Cause: Verilator
+  starts every flop at 0 and sees no reset edge. Fix: mod_rst is also driven from rst_n through a gate
+  (the flow's constraints time that path to the outputs' 20 ns budget).
+- The window's half-width was first set to 16 counts from the loaded divider error read at TSEL = 0
+  only; the whole sign-off's mod_test reads up to -0.63 % at TSEL = 1 (6.4 counts), so the half-width
+  is 20 (block notes, "Self-test logic", "Window"). logic_tb reads it from the RTL's parameter.
+
+## logic flow
+- The stock flow on sg13g2_stdcell (flow/config.mk) with CORNERS = slow fast, a 5 % derate in the SDC
+  and a hold margin of 0.1 ns. The asynchronous tester pins and rst_n are bounded to 10 ns into their
+  first flops and their hold checks cut; that bound, not the 195 ns clock, sets the setup slack
+  (9.6 ns). The flow's own report with both corners in one session agrees with the bench's
+  one-corner-at-a-time figures within 2 ps.

@@ -7,3 +7,11 @@ reader must refuse. Binary rawfiles for the tests are written by tests/test_meas
 merge_fingers_extracted.spice is a small netlist in the form Magic's extraction takes (one device a
 finger, in shuffled order, with parasitic capacitors and a shorted dummy); merge_fingers_merged.spice
 is its merged form, the answer that tools/merge_fingers.py must give.
+
+logic_tb_fault_icarus.log is the Icarus output of logic_tb's testbench under the planted fault
+window_bound_doubled (two failed checks), the known text for the summary parser of benches/logic_tb.py.
+
+logic_flow_slow.rpt, logic_flow_fast.rpt and logic_flow_metrics.json are cut from runs of the stock
+flow on rtl/selftest.sv; logic_flow_negative.rpt, logic_flow_no_hold.rpt, logic_flow_garbled.rpt and
+logic_flow_no_drc.rpt are typed in (a negative slack, a missing hold line, a garbled number, a missing
+DRC section) for the parsers of benches/logic_flow.py.
