@@ -146,7 +146,8 @@ only cost or clarity suffers. Figures not met stand in ``signoff/pending`` with 
      - high
      - The Miller fault sits on OTA2, which stays schematic; the layout fault patches int1's layout
        script.
-     - signoff faults: ota2_miller_fifth on ota2_pm; cs1_unit_crossed on int1's lvs.
+     - signoff faults: ota2_miller_fifth on ota2_pm; cs1_unit_crossed on int1's lvs; tdiv_tap_off (a
+       schematic-only cell) on selftest; window_bound_doubled on logic_bench.
    * - DR-19
      - A plain deck's post script has no block simulations, so mod_agree cannot give the model its
        parameters.
@@ -168,14 +169,15 @@ only cost or clarity suffers. Figures not met stand in ``signoff/pending`` with 
      - medium
      - The comparator offset by bisection in one run and OTA1's offset and gain from an operating point
        and AC (ota1_offset is the DC sweep).
-     - model_mc prints cpu_s a sample, row mc_yield (200 samples at ss_hot).
+     - model_mc prints cpu_s a sample, row mc_yield (200 samples at ss_hot): 16.9 s a sample on average
+       in the whole sign-off of 2026-12-24, over the 15 s planned (signoff/pending).
    * - DR-22
      - The modulator runs, the Monte Carlo, a Ci1 fault on the 533-cycle run and the drawn blocks'
        configurations in series come to about 115 minutes.
      - high
      - DR-17, DR-20 and DR-21; the model-moving fault aims at the short selftest bench; the drawn
        blocks' configurations run beside the main one.
-     - .ci/run prints its wall time.
+     - .ci/run prints its wall time: 6568 s on commit 6b8b522, over the 45 minutes (signoff/pending).
    * - Smaller: m=
      - The levels above carried m= on the project's own switch cells, which ngspice can drop.
      - medium

@@ -260,8 +260,30 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   and the comparator's trip points (comp_trip), then runs the model at 2^16 samples with the sample's
   seed. Settling and OTA2's gain stay ideal there, because they need int1_settle and ota2_ac (another
   35 s a sample); model_sndr prints what each costs at ss_hot.
-- Cost: model_sndr about 40 s of CPU a corner, selftest about 45 s, model_mc 17 s a sample with ten
-  bisection trials a side (DR-21's budget is 15 s; eight trials a side are used), model_ideal 4 s.
+- Cost in the whole sign-off of 2026-12-24 (commit 6b8b522, 8 runs at once): model_sndr 39-41 s of CPU
+  a corner, selftest 47-52 s, model_mc 16.9 s a sample on average (21 s at most, 56 CPU minutes for
+  the 200 samples) against the plan's 15 s, model_ideal 6 s, mod_agree 40 s for its blocks and the model
+  after the 533-cycle transistor run. The first trial of model_mc, with ten bisection trials a side,
+  took 17.2 s a sample with less beside it; eight trials a side keep a 0.12 mV step against a 3.2 mV
+  offset sigma.
+- Figures of that run: SNDR 79.2 dB at ss_hot (worst) to 81.0 dB at ff_cold; in-band noise at ss_hot
+  12.3 uV of kT/C from Cs1, 7.5 uV of folded white OTA1 noise and 9.4 uV of OTA1 1/f noise (estimates);
+  Monte Carlo 77.7 dB at worst of 200; the self-test counts 3072 / 1024 at every corner, and 3067-3077 /
+  1019-1029 with OTA1 offset at +-3 sigma; x1 rms 82.8 mV on transistors against 83.9 mV in the model
+  (1.35 %).
+- model_sndr's sndr_without_*_db figures each take one term out of the same seeded run. The loop is
+  chaotic, so a change that alters one decision gives another noise realisation: differences under
+  about 1 dB (sndr_without_comp_db 80.2 dB at ss_hot, where the comparator's only term is a 0.06 mV
+  hysteresis, half the bisection's step) are the spread of a single 2^16-sample record, not a term's
+  cost.
+
+## CI time
+- The whole sign-off of 2026-12-24 on commit 6b8b522 took 6568 s (.ci/run, 8 cores), against 3954 s
+  before the model and the logic. model_mc's 200 samples (56 CPU minutes) were started before the
+  transistor benches of the project's own rows, which then ran last, and `make sndr-long` ran beside
+  the sign-off for its first 80 minutes. Listing the 533-cycle and 221-cycle modulator benches ahead
+  of the model's benches in signoff/pelsupplymod.toml is the next step to try, so that the short
+  samples fill the cores at the end; it was not tried in this run.
 
 ## self-test logic
 - logic_tb, first Verilator run: mod_rst stayed low while rst_n was low at power-up. Cause: Verilator
