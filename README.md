@@ -98,10 +98,12 @@ cause and fix, and the measurements behind the simulation settings and the model
 [doc/design-notes.md](doc/design-notes.md).
 
 <!-- citime:begin -->
-CI time: the whole of `.ci/run` took 3954 s of wall time on this machine's 8 cores in the run of
-2026-12-24 before the model and the logic, against the 30 to 45 minutes aimed at. The modulator runs
-cost 3.0-3.3 s of CPU a clock cycle there (mod_dc cpu_s_cycle, 8 runs at once) against the 1.5 s
-budget. Both misses stand in signoff/pending; the attempts are in the design notes, "simulation".
+CI time: the whole of `.ci/run` (build, layouts and extractions, tests, the three configurations side
+by side) took 6568 s of wall time on this machine's 8 cores in the run above, against the 30 to 45
+minutes aimed at and close to the 120 minutes past which CI lands nothing (3954 s before the model and
+the logic). The modulator runs cost 4.8-5.6 s of CPU a clock cycle there (mod_dc cpu_s_cycle, 8 runs
+at once) against the 1.5 s budget, and model_mc 16.9 s a sample against 15 s. These misses stand in
+signoff/pending; the attempts are in the design notes, "simulation", "model" and "CI time".
 <!-- citime:end -->
 
 ## Set-up and use
