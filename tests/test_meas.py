@@ -288,7 +288,7 @@ class AC(unittest.TestCase):
 def cm_two_port(f, gm=1e-3, cm=0.3e-12, cg=1e-12, go=10e-6, cl=2e-12, p2=2 * np.pi * 200e6):
     """Two-port impedances (z11, z12, z21, z22) of a common-mode loop: ctrl (port 1) with Cg to ground
     and Cm to the output (port 2); the output has Go and CL to ground and draws gm v(ctrl) with a second
-    pole p2. Returns them with the loop's return ratio for gm, worked out by hand."""
+    pole p2. Returns them with the loop's return ratio for gm, in closed form."""
     s = 2j * np.pi * np.asarray(f, float)
     g = gm / (1 + s / p2)
     y11, y12, y21, y22 = s * (cm + cg), -s * cm, g - s * cm, go + s * (cl + cm)
