@@ -147,8 +147,12 @@ the band, so with the tone's +-3 bins and DC's three left out the figure rests o
 compares the transistors with the model on one record, and is no substitute for model_sndr's 2^16
 samples.
 
-The run on the sources of commit 6b8b522 had not finished when this page was written (about 3.7 CPU
-hours on one core).
+The first run, on the sources of commit 6b8b522 (2026-12-24, outside CI, part of it beside the whole
+sign-off), failed: ngspice stopped with "Timestep too small" at node nvdds (the supply pin behind its
+1 ohm) at 410.172 us, 6.4 ns after the rising CLK edge of cycle 2100 and inside the bench's 10 ns
+time-step guard, after about 2.3 hours of CPU (about 4 s a cycle). No SNDR was measured: the 2099
+cycles written before the stop are half the coherent 4096-cycle record. The failure and what is tried
+next are in the design notes, "simulation", and signoff/pending (transistor_sndr_long).
 <!-- sndrlong:end -->
 
 ## Figures by corner

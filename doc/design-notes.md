@@ -169,6 +169,15 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   the test gating in selgate) do not switch in normal mode but are evaluated at every iteration. Their
   removal needs another test multiplexer, which is an architecture change.
 
+- `make sndr-long`, first run (4118 cycles at tt, sources of 6b8b522): ngspice stopped with "Timestep
+  too small" at nvdds at 410.172 us, 6.4 ns after the rising CLK edge of cycle 2100, after about 2.3
+  hours of CPU. Cause: the same time-step failure that the 0.25 ns breakpoint guard was added against,
+  here inside the guard's 10 ns window, so the guard makes it rare (no 221- or 533-cycle run has
+  stopped since) but does not remove it; over 4118 cycles it came once. Not fixed yet. Next to try:
+  the long run split into restartable segments (a `.ic` of every state node from the previous
+  segment's end), so that a stop costs one segment, and the failing instant rerun alone at reltol 1e-4
+  to find the device that drives the NaN.
+
 ## layout
 - OTA1 (layout/ota1.tcl) and int1 (layout/int1.tcl, OTA1 as its subcell) are drawn with the kit's
   devices placed and wired by the scripts. Magic writes a device a finger (OTA1 200 fingers, int1 292),
