@@ -120,7 +120,9 @@ node left outside the comparator's input range (it has no other DC path) cannot 
 
 The window is 3072 +- 20 and 1024 +- 20 ones (parameter WINDOW_HALF_WIDTH), inclusive. One count of
 4096 is 2/4096 = 0.49 mFS. The terms that move a good part's count, at their worst over the sign-off
-corners:
+corners, are read from the whole sign-off runs of 2026-12-24 (commits 73bc5a6 and 6b8b522 gave the same
+figures): ota1_offset on the extracted OTA1, mod_test and tdiv_op on transistors (schematic, with OTA1
+and int1 extracted in mod_test):
 
 | term | source | size | counts |
 |---|---|---|---|
