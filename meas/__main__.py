@@ -181,25 +181,24 @@ def mod_dc(d):
     say("t_dec_ns", dec * 1e9)
     say("dout_glitches", core.dout_glitches(t, core.column(data, "dout"), core.column(data, "clk"),
                                             vdd, t0, t1), "{:d}")
+    _swing(data, t, edges)
     say("cpu_s_cycle", _cpu_per_cycle(d, edges.size))
     for name, value in _solver_per_cycle(d, edges.size).items():
         say(name, value)
 
 
-def mod_swing(d):
+def _swing(data, t, edges):
     """x1_peak_v: the largest |x1| that the first integrator holds, read once a cycle at the end of
     its integration phase (END_LEAD before each rising CLK edge) over the 200 cycles after 20.
     x1_excursion_v: the largest |x1| at any instant of those cycles, which adds the feed-through of
     each charge transfer (the reference step on Cs1 reaches the output through Ci1 before OTA1
     answers); it bounds what OTA1's output stage must swing."""
-    data, t, vdd, edges, bits = _mod(d)
     t0, t1 = _window(edges)
     held = edges[20:221]
     for name in ("x1", "x2"):
         x = core.column(data, name)
         say(f"{name}_peak_v", float(np.max(np.abs(core.sample_before(t, x, held, END_LEAD)))))
         say(f"{name}_excursion_v", core.peak_abs(t, x, t0, t1))
-    say("mean_fs", core.dc_mean(bits))
 
 
 def _cycle_samples(t, edges, series, t_from):
@@ -261,7 +260,7 @@ def mod_test(d):
                                                 samples))
 
 
-BENCHES = {f.__name__: f for f in (ota_ac, comp_res, comp_offset, int1_settle, mod_dc, mod_swing,
+BENCHES = {f.__name__: f for f in (ota_ac, comp_res, comp_offset, int1_settle, mod_dc,
                                    mod_startup, mod_recover, mod_agree, mod_test)}
 
 

@@ -1,5 +1,7 @@
 """Short tests of the project's measurement code (meas/): known answers, both orders where a worst
 is picked, and missing or garbled input, which must fail."""
+import contextlib
+import io
 import os
 import struct
 import subprocess
@@ -493,7 +495,7 @@ class PostScripts(unittest.TestCase):
     def test_missing_input_fails(self):
         with tempfile.TemporaryDirectory() as tmp:
             env = dict(os.environ, SIGNOFF_DIR=tmp, SIGNOFF_VDD="1.2")
-            for bench in ("ota_ac", "comp_res", "int1_settle", "mod_dc", "mod_swing", "mod_agree", "mod_test"):
+            for bench in ("ota_ac", "comp_res", "int1_settle", "mod_dc", "mod_agree", "mod_test"):
                 r = subprocess.run([sys.executable, "-m", "meas", bench], cwd=ROOT, env=env,
                                    capture_output=True, text=True)
                 self.assertEqual(r.returncode, 1, bench)
@@ -535,13 +537,30 @@ class PostScripts(unittest.TestCase):
         self.assertEqual(r.returncode, 0, r.stderr)
         return {k: float(v) for k, v in (ln.split(" = ") for ln in r.stdout.splitlines())}
 
+    def swing_figures(self, tmp):
+        """The swing figures that mod_dc prints beside the DC error, from the same record."""
+        from meas import __main__ as posts
+        out = io.StringIO()
+        with contextlib.redirect_stdout(out):
+            data, t, vdd, edges, bits = posts._mod(Path(tmp))
+            posts._swing(data, t, edges)
+        return {k: float(v) for k, v in (ln.split(" = ") for ln in out.getvalue().splitlines())}
+
+    def test_swing_needs_the_whole_window(self):
+        from meas import __main__ as posts
+        with tempfile.TemporaryDirectory() as tmp:
+            self.modulator_record(tmp, 150)
+            data, t, vdd, edges, bits = posts._mod(Path(tmp))
+            with self.assertRaises(MeasureError):
+                posts._swing(data, t, edges)
+
     def test_held_x1_in_posts(self):
         with tempfile.TemporaryDirectory() as tmp:
             t, k, v = self.modulator_record(tmp, 540)
             figs = self.run_post("mod_agree", tmp)
             # one sample a cycle at the end of the transfer (cycles 20 to 531), spikes left out
             self.assertAlmostEqual(figs["x1_rms_v"], float(np.sqrt(np.mean(v[20:532] ** 2))), delta=1e-5)
-            figs = self.run_post("mod_swing", tmp)
+            figs = self.swing_figures(tmp)
             self.assertAlmostEqual(figs["x1_peak_v"], float(np.max(np.abs(v[20:221]))), delta=1e-5)
             self.assertAlmostEqual(figs["x2_peak_v"], float(np.max(np.abs(v[20:221]))), delta=1e-5)
             self.assertGreater(figs["x1_excursion_v"], figs["x1_peak_v"] + 0.3)
