@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn (DR-1 to DR-12, and the three cases S-1 to S-3),
-and again after the first whole circuit ran on transistors (DR-13 to DR-22 and the smaller findings
-of that round). Each finding is listed with the case that fails, how bad it is, what the design does
+again after the first whole circuit ran on transistors (DR-13 to DR-22 and the smaller findings
+of that round), and once more before the work beyond the specification (DR-23 to DR-27 and one
+smaller finding). Each finding is listed with the case that fails, how bad it is, what the design does
 about it, and the run that covers it. Rows named here are signoff rows of
 ``signoff/pelsupplymod.toml`` or of the drawn blocks' configurations. Severity is *high* where a part
 or the sign-off would fail, *medium* where a figure loses its margin or cannot be shown, *low* where
@@ -219,3 +220,58 @@ only cost or clarity suffers. Figures not met stand in ``signoff/pending`` with 
        summing node is held at vcmi by RST and by en.
      - logic_tb checks powerup_mod_rst_async and powerup_mod_rst_cycles, row logic_bench; the reset
        test, row logic_reset; mod_recover, row recovery, on transistors.
+   * - DR-23
+     - With every register cleared by reset the sinc3 kernel is full only after 3 x 128 - 2 cycles, yet
+       valid rises after 128 and 256, so a +0.5 FS input reads -0.744 FS and +0.256 FS before the
+       first true word; a modulator reset inside a word leaves garbage with valid high.
+     - high
+     - valid stays low for the first two words after rst_n rises, and the decimator's reset follows
+       the modulator's RST.
+     - The decimator's bench with its reset test (word for word against numpy's full-kernel
+       convolution). The decimator is a later part and is not built yet, so this run does not exist
+       yet.
+   * - DR-24
+     - The flow's die is fixed at 150 x 150 um (11,583 um2 of core), and the SDC names selftest alone;
+       selftest with the decimator's 154 flip-flops and 22-bit adders needs about 31,000 um2 of core
+       at a density of 0.5.
+     - medium
+     - One digital top with its own SDC, and the die sized from the synthesised area at a core
+       utilisation of about 50 %.
+     - logic_flow with the digital top, printing its cell area and routed violations. Comes with the
+       decimator and is not run yet.
+   * - DR-25
+     - ota1_ac holds OTA1 in the integration phase only (beta about 0.67). In ph1 beta is about 0.81
+       and x1 drives int2's Cs2 and ffsum, so the margin there is estimated at 51.5 deg at ff, 1.08 V,
+       110 C and 57.5 deg at ss_hot, against 55 deg.
+     - high
+     - ota1_ac solves both phases' networks and reports the lower margin as pm_deg, with the phase
+       that set it.
+     - ota1_ac at every corner and at the crossings, rows ota1_pm and ota1_gain. Comes with OTA1 drawn
+       again and is not run yet; today's ota1_pm covers ph2 only.
+   * - DR-26
+     - A longer M2 for the gain missing at ff, 1.08 V, 110 C needs about four times its gate area, so
+       about 40 % more Cc, which takes int1_settling from 0.013 % to about 0.13 % at ss_hot.
+     - high
+     - The gain comes from the PMOS load (M5 with its replica M5r, longer channel) and M2's gate area
+       stays; if M2 must change, int1_settle is rerun with the DAC closing as late as the clock
+       generator allows at ss_cold.
+     - int1_settle at ss_hot and ss_cold on the new extraction, ota1_ac at every crossing. Comes with
+       OTA1 drawn again and is not run yet; crossing_ota1_gain_ff_hot stays in signoff/pending.
+   * - DR-27
+     - The modulator's 38 runs hold about 7,660 transistor cycles, 540 CPU minutes at 4.6 s a cycle
+       under load, so CI lands near 75 minutes with the levers first named, and a 2-core machine
+       lands nothing.
+     - high
+     - The swing row reads mod_dc's own runs (mod_swing removed, 8 runs fewer); the project's long
+       modulator rows run first; the NaN at a fast edge cured at its source so the time-step guard
+       can go; model_mc cheaper a sample; target CPU a cycle <= 0.6 of b1043dd's, side by side, and
+       CI <= 60 minutes with its CPU minutes recorded.
+     - .ci/run prints its wall time and CPU minutes; ../shared/tools/simcost.sh side by side for the
+       ratio. Figures in the README and in signoff/pending (sim_cpu_per_cycle, ci_wall_time,
+       ci_cpu_minutes).
+   * - Smaller: comp_offset source
+     - comp_offset drives the comparator's pins from ideal PWL sources, where the real input comes
+       through the summing network's own source impedance.
+     - low
+     - comp_offset drives the comparator through ffsum, as comp_res does.
+     - comp_offset, row comp_offset. Comes with the comparator drawn and is not changed yet.
