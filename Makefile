@@ -5,6 +5,7 @@
 #   make layout     the drawn blocks (build/layout/CELL.gds)
 #   make crossings  each block's shortest bench at the corner crossings, outside CI
 #   make sndr-long  the transistor SNDR over 4096 cycles at tt, outside CI (about 3.7 CPU hours)
+#   make osdi       the kit's PSP 103 compiled for x86-64-v3 (build/osdi), outside CI; no bench loads it
 
 SHELL := /bin/bash
 CELLS := ota1 ota2 comp clkgen dacgate selgate bias swboot swn swn2 swn4 swnl swnl2 swp swp4 swt tdiv
@@ -16,7 +17,7 @@ export PDK := ihp-sg13g2
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 EXTRACTED := build/extracted/ota1.merged.spice build/extracted/int1.merged.spice
 
-.PHONY: all netlists main test unit signoff pending check-env clean venv crossings sndr-long
+.PHONY: all netlists main test unit signoff pending check-env clean venv crossings sndr-long osdi
 
 all: netlists main
 
@@ -128,3 +129,27 @@ build/extracted/int1.merged.spice: build/layout/int1.gds spice/int1.spice $(NETL
 	signoff extract signoff/int1.toml -D view= int1
 	$(PY) tools/merge_fingers.py build/extracted/int1.spice $@
 
+
+# ---- PSP 103 FOR X86-64-V3
+# The kit's PSP 103 Verilog-A compiled by openvaf-r for x86-64-v3, a CPU level that any AVX2 machine
+# runs, never for the host's own CPU. Not used by the benches: signoff loads the kit's psp103.osdi
+# first and ngspice binds the model cards to the first PSP103VA it loaded.
+VERILOGA = $(PDK_ROOT)/ihp-sg13g2/libs.tech/verilog-a
+OPENVAF ?= openvaf-r
+CPUINFO ?= /proc/cpuinfo
+X86_64_V3 := avx avx2 bmi1 bmi2 f16c fma abm movbe xsave cx16 lahf_lm popcnt pni ssse3 sse4_1 sse4_2
+
+osdi: build/osdi/psp103.osdi
+
+build/osdi/psp103.osdi: $(wildcard $(VERILOGA)/psp103/*.va $(VERILOGA)/psp103/*.include) | check-env
+	@command -v $(OPENVAF) >/dev/null || { echo "error: $(OPENVAF) is not on PATH (OpenVAF-reloaded compiles the kit's Verilog-A)" >&2; exit 2; }
+	@flags=$$(grep -m1 '^flags' $(CPUINFO) 2>/dev/null) || { echo "error: no CPU flags in $(CPUINFO)" >&2; exit 2; }; missing=; \
+	  for f in $(X86_64_V3); do [[ " $$flags " == *" $$f "* ]] || missing="$$missing $$f"; done; \
+	  [ -z "$$missing" ] || { echo "error: this CPU lacks x86-64-v3 (no$$missing), so it cannot run $@" >&2; exit 2; }
+	@test -f $(VERILOGA)/psp103/psp103.va || { echo "error: $(VERILOGA)/psp103/psp103.va is missing" >&2; exit 2; }
+	@mkdir -p build/osdi/new
+	$(OPENVAF) -D__NGSPICE__ -O3 --target_cpu x86-64-v3 -o build/osdi/new/psp103.osdi $(VERILOGA)/psp103/psp103.va >build/osdi/psp103.log 2>&1 \
+	  || { cat build/osdi/psp103.log >&2; echo "error: $(OPENVAF) failed on psp103.va" >&2; exit 1; }
+	@if grep -q "not a recognized processor" build/osdi/psp103.log; then rm -rf build/osdi/new; \
+	  echo "error: $(OPENVAF) does not know the CPU x86-64-v3 and would build for a generic one" >&2; exit 1; fi
+	mv build/osdi/new/psp103.osdi $@

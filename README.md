@@ -133,7 +133,8 @@ While working, one bench at one corner: `signoff sim signoff/pelsupplymod.toml B
 Outside CI, `make crossings` runs each block's shortest bench at the corner crossings of
 tools/crossings.toml, `make sndr-long` the transistor SNDR over 4096 cycles at tt (about 3.7 CPU
 hours), `make layout-png` draws the layouts (KLayout's Python, $PYTHON_EXE), and `make plots` draws the
-datasheet's curves from a whole sign-off run.
+datasheet's curves from a whole sign-off run. `make osdi` compiles the kit's PSP 103
+Verilog-A for x86-64-v3 with openvaf-r into build/osdi; no bench loads it (design notes, "simulation").
 
 ## Layout of the repository
 

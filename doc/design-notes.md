@@ -168,6 +168,30 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
 - The idle devices stay: about 90 of the 386 (the test-level switches, the OTAs' reset amplifiers,
   the test gating in selgate) do not switch in normal mode but are evaluated at every iteration. Their
   removal needs another test multiplexer, which is an architecture change.
+- PSP 103 compiled from the kit's Verilog-A by openvaf-r -O3 for x86-64-v3 (`make osdi`, which
+  stops where the CPU lacks an x86-64-v3 flag or openvaf-r is missing) cannot be simulated through
+  signoff. Its start-up file loads every .osdi of the kit first and the configuration's `osdi` and
+  `init` lines after them, and ngspice binds the model cards to the first PSP103VA it loaded. A second
+  load of the same module is accepted without a message and never used: a copy with doubled channel
+  current gave the kit's drain current when loaded after the kit's copy, and twice that when loaded
+  before it. We measured it outside signoff, on signoff's own deck of a 60-cycle mod_dc copy (tt,
+  u = 0.5, int1 extracted) run by ngspice with signoff's start-up file, once as written and once with
+  the new build loaded ahead of the kit's. The two runs of a pair ran at once on the shared machine:
+
+  | pair | PSP 103 | iterations a cycle | points a cycle | load ms an iteration | CPU s a cycle |
+  |---|---|---|---|---|---|
+  | 1 | kit | 1846 | 509 | 2.43 | 5.42 |
+  | 1 | x86-64-v3 | 1846 | 510 | 2.34 | 5.24 |
+  | 2 | kit | 1846 | 509 | 2.75 | 6.15 |
+  | 2 | x86-64-v3 | 1846 | 510 | 2.79 | 6.29 |
+  | 3 | kit | 1846 | 509 | 2.51 | 5.59 |
+  | 3 | x86-64-v3 | 1846 | 510 | 2.30 | 5.11 |
+
+  The bitstream is the same in every cycle, the held x1 (1 ns before ph1 falls) within 125 nV (peak
+  159 mV) and x2 within 0.93 uV. OTA1's AC figures agree to six digits (ota1_ac on the extraction:
+  61.6283 dB and 63.661 deg at tt, 59.3325 dB and 60.785 deg at ss_hot). The new build saves 3 % on
+  average, against a spread of -9 to +2 % between pairs, so the benches keep the kit's psp103.osdi.
+  r3_cmc was not compiled, because the same binding applies to it and rppd is a small part of the load.
 
 - `make sndr-long`, first run (4118 cycles at tt, sources of 6b8b522): ngspice stopped with "Timestep
   too small" at nvdds at 410.172 us, 6.4 ns after the rising CLK edge of cycle 2100, after about 2.3
