@@ -174,7 +174,8 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   `init` lines after them, and ngspice binds the model cards to the first PSP103VA it loaded. A second
   load of the same module is accepted without a message and never used: a copy with doubled channel
   current gave the kit's drain current when loaded after the kit's copy, and twice that when loaded
-  before it. We measured it outside signoff, on signoff's own deck of a 60-cycle mod_dc copy (tt,
+  before it, and named in the configuration's `osdi` it left every figure of ota1_ac at tt as it was.
+  We measured it outside signoff, on signoff's own deck of a 60-cycle mod_dc copy (tt,
   u = 0.5, int1 extracted) run by ngspice with signoff's start-up file, once as written and once with
   the new build loaded ahead of the kit's. The two runs of a pair ran at once on the shared machine:
 
