@@ -1,11 +1,13 @@
 comp_trip: comparator trip point by bisection, after a decision of each sign
 * Each trial is two strobes: the first at vid = vpre sets the latch (and the comparator's memory of
-* it), the second at vid = vtest is the one judged, read at 250 ns. Eight trials a side halve a
-* +-15 mV range to 0.12 mV. alterparam and reset keep the run's mismatch draw, so both bisections see the
-* same devices. Prints trip_after_high_mv and trip_after_low_mv (the input that flips the second
-* decision), offset_mv (their mean) and hyst_mv (half their difference, positive when the comparator
-* tends to keep its last decision).
-.param vpre = 20m vtest = 0
+* it), the second at vid = vtest is the one judged, read at 250 ns. Each side halves +-span once a
+* trial, so eight trials over +-15 mV give 0.12 mV. alterparam and reset keep the run's mismatch draw,
+* so both bisections see the same devices. Prints trip_after_high_mv and trip_after_low_mv (the input
+* that flips the second decision), offset_mv (their mean) and hyst_mv (half their difference,
+* positive when the comparator tends to keep its last decision).
+.param vpre = 20m vtest = 0 span = 15m trials = 8
+.csparam span = {span}
+.csparam trials = {trials}
 VDD vdds 0 {vdd}
 RVDD vdds vdd 1
 RVSS vss 0 1
@@ -34,10 +36,10 @@ foreach side 1 -1
   let pre = sgn*0.02
   set pre_v = "$&pre"
   alterparam vpre = $pre_v
-  let lo = -0.015
-  let hi = 0.015
+  let lo = -span
+  let hi = span
   let k = 0
-  while k < 8
+  while k < trials
     let mid = (lo + hi)/2
     set mid_v = "$&mid"
     alterparam vtest = $mid_v

@@ -11,6 +11,7 @@ SAMPLES = 2 ** 16
 SIGNAL_BIN = 67
 AMPLITUDE = 0.5
 LIMIT_DB = 70.0                # the yield's pass mark
+COMP_SEARCH = {"span": "16m", "trials": 4}   # 2 mV steps
 
 
 def main():
@@ -23,8 +24,10 @@ def main():
     # The mismatch draw moves OTA1's offset and gain and the comparator's offset, so those are
     # simulated in every sample. Settling and OTA2's gain stay ideal here: model_sndr prints what
     # each costs at the corner (sndr_without_settling_db, sndr_without_gain_db).
-    ota1_ac, ota1_dc, comp = corner.ota1(), corner.ota1_dc(), corner.comp()
-    loop, terms = corner.loop_from(temp, ota1_figures=ota1_ac, comp_figures=comp, ota1_dc_figures=ota1_dc)
+    # The comparator's offset and hysteresis need only 2 mV steps here, because the loop shapes any error
+    # at the quantizer like its own quantization error.
+    ota1, comp = corner.ota1_sample(), corner.comp(COMP_SEARCH)
+    loop, terms = corner.loop_from(temp, ota1_figures=ota1, comp_figures=comp, ota1_dc_figures=ota1)
     corner.print_loop(loop, terms)
 
     value = spectrum.sndr_db(run(sine(SAMPLES, SIGNAL_BIN, AMPLITUDE), loop, seed).v, SIGNAL_BIN, OSR)

@@ -39,18 +39,28 @@ def _vdd_of(data):
 
 # ---- block benches ------------------------------------------------------------------------------
 
-def ota_ac(d):
+def _open_loop(d):
     data = core.read_wrdata(d / "ota_ac.dat")
     f = core.column(data, "frequency")
     A = core.column(data, "A")
     T = core.column(data, "T")
     if not (np.iscomplexobj(A) and np.iscomplexobj(T)):
         raise MeasureError("A and T must be complex (AC analysis)")
-    say("gain_db", core.dc_gain_db(A))
+    return f, A, T
+
+
+def ota_loop(d):
+    f, A, T = _open_loop(d)
     pm, fc = core.phase_margin(f, T)
     say("pm_deg", pm)
     say("fu_mhz", core.unity_freq(f, A) / 1e6)
     say("beta_fu_mhz", fc / 1e6)
+
+
+def ota_ac(d):
+    f, A, T = _open_loop(d)
+    say("gain_db", core.dc_gain_db(A))
+    ota_loop(d)
     cm = core.read_wrdata(d / "ota_cm.dat")
     z = [core.column(cm, n) for n in ("z11", "z12", "z21", "z22")]
     if not all(np.iscomplexobj(v) for v in z):
@@ -261,7 +271,7 @@ def mod_test(d):
                                                 samples))
 
 
-BENCHES = {f.__name__: f for f in (ota_ac, comp_res, comp_offset, int1_settle, mod_dc, mod_swing,
+BENCHES = {f.__name__: f for f in (ota_ac, ota_loop, comp_res, comp_offset, int1_settle, mod_dc, mod_swing,
                                    mod_startup, mod_recover, mod_agree, mod_test)}
 
 

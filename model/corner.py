@@ -17,9 +17,11 @@ def ota1():
     return {**echoed, **blocks.post(posts.ota_ac, folder)}
 
 
-def ota1_dc():
-    """Offset and DC gain at the OTA's own operating point (a mismatch draw moves both)."""
-    return blocks.simulate("ota1_offset", "benches/ota1_offset.sp")[1]
+def ota1_sample():
+    """Offset, DC gain, loop gain and noise of the run's mismatch draw in one run with no transient
+    (the model's Monte Carlo)."""
+    folder, echoed = blocks.simulate("ota1_mc", "benches/ota1_mc.sp")
+    return {**echoed, **blocks.post(posts.ota_loop, folder)}
 
 
 def ota2():
@@ -32,8 +34,9 @@ def int1():
     return blocks.post(posts.int1_settle, folder)
 
 
-def comp():
-    return blocks.simulate("comp_trip", "benches/comp_trip.sp")[1]
+def comp(search=None):
+    """Trip points, offset and hysteresis; `search` sets comp_trip's span and trials."""
+    return blocks.simulate("comp_trip", "benches/comp_trip.sp", search)[1]
 
 
 def tdiv():

@@ -493,7 +493,7 @@ class PostScripts(unittest.TestCase):
     def test_missing_input_fails(self):
         with tempfile.TemporaryDirectory() as tmp:
             env = dict(os.environ, SIGNOFF_DIR=tmp, SIGNOFF_VDD="1.2")
-            for bench in ("ota_ac", "comp_res", "int1_settle", "mod_dc", "mod_swing", "mod_agree", "mod_test"):
+            for bench in ("ota_ac", "ota_loop", "comp_res", "int1_settle", "mod_dc", "mod_swing", "mod_agree", "mod_test"):
                 r = subprocess.run([sys.executable, "-m", "meas", bench], cwd=ROOT, env=env,
                                    capture_output=True, text=True)
                 self.assertEqual(r.returncode, 1, bench)
@@ -566,6 +566,45 @@ class PostScripts(unittest.TestCase):
             log.unlink()
             with self.assertRaises(MeasureError):
                 posts._cpu_per_cycle(Path(tmp), 230)
+
+    def test_ota_loop_known(self):
+        with tempfile.TemporaryDirectory() as tmp:
+            f = np.logspace(3, 10, 141)
+            s = 2j * np.pi * f
+            A = 2000 / ((1 + s / (2 * np.pi * 20e3)) * (1 + s / (2 * np.pi * 100e6)))
+            env = dict(os.environ, SIGNOFF_DIR=tmp)
+
+            def post(T_, garble=False):
+                with open(Path(tmp) / "ota_ac.dat", "w") as fh:
+                    fh.write(" frequency A A T T\n")
+                    for k in range(f.size):
+                        fh.write(f" {f[k]:.8e} {A[k].real:.8e} {A[k].imag:.8e} {T_[k].real:.8e} {T_[k].imag:.8e}\n")
+                    if garble:
+                        fh.write(" 1e11 x 0 0 0\n")
+                r = subprocess.run([sys.executable, "-m", "meas", "ota_loop"], cwd=ROOT, env=env,
+                                   capture_output=True, text=True)
+                return r.returncode, dict(ln.split(" = ") for ln in r.stdout.splitlines())
+
+            # beta = 0.5 crosses near 19.6 MHz with 78.9 deg; beta = 1 near 37 MHz
+            code, figs = post(0.5 * A)
+            self.assertEqual(code, 0)
+            fine = np.logspace(7, 8, 100001)
+            sf = 2j * np.pi * fine
+            t_fine = 1000 / ((1 + sf / (2 * np.pi * 20e3)) * (1 + sf / (2 * np.pi * 100e6)))
+            k = np.argmin(abs(abs(t_fine) - 1))
+            fc, pm = fine[k], 180 + np.degrees(np.angle(t_fine[k]))
+            self.assertAlmostEqual(float(figs["beta_fu_mhz"]), fc / 1e6, delta=0.01 * fc / 1e6)
+            self.assertAlmostEqual(float(figs["pm_deg"]), pm, delta=0.2)
+            self.assertNotIn("gain_db", figs)
+            code, figs = post(A)
+            self.assertGreater(float(figs["beta_fu_mhz"]), 1.8 * fc / 1e6)
+            # a loop of the wrong sign, garbled data and a missing file fail
+            self.assertEqual(post(-0.5 * A)[0], 1)
+            self.assertEqual(post(0.5 * A, garble=True)[0], 1)
+            (Path(tmp) / "ota_ac.dat").unlink()
+            r = subprocess.run([sys.executable, "-m", "meas", "ota_loop"], cwd=ROOT, env=env,
+                               capture_output=True, text=True)
+            self.assertEqual(r.returncode, 1)
 
     def test_ota_ac_known(self):
         with tempfile.TemporaryDirectory() as tmp:

@@ -100,6 +100,18 @@ class Decks(unittest.TestCase):
         with self.assertRaises(blocks.SimulationError):
             blocks._override_params(".param u=0\n", {"nothere": 1})
 
+    def test_comparator_search_reaches_its_deck(self):
+        body = blocks._override_params(blocks.deck_body(ROOT / "benches/comp_trip.sp", set()),
+                                       {"span": "16m", "trials": 4})
+        self.assertIn(".param vpre = 20m vtest = 0 span = 16m trials = 4", body)
+
+    def test_ota_takes_the_first_mismatch_draw(self):
+        # ota1_mc must see the draw that ota1_offset sees, so the OTA is the first subcircuit in both
+        for deck in ("ota1_mc", "ota1_offset"):
+            body = blocks.deck_body(ROOT / f"benches/{deck}.sp", set())
+            first = next(line for line in body.splitlines() if line[:1].lower() == "x")
+            self.assertTrue(first.lower().startswith("xota "), deck)
+
     def test_figures(self):
         text = "noise\ngain_db = 61.5\n  offset_mv = -0.25\nbad = x1\nlevel = 1e-3\n"
         self.assertEqual(blocks.figures(text), {"gain_db": 61.5, "offset_mv": -0.25, "level": 1e-3})
