@@ -252,8 +252,10 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   settling error is on the safe side there. At tt the settling term costs nothing that model_sndr
   resolves (sndr_without_settling_db equals sndr_db).
 - The comparator's offset and hysteresis come from comp_trip: two strobes a trial, the first setting
-  the latch to either sign, eight bisection trials a side in one ngspice run (alterparam and reset keep
-  the mismatch draw). On the schematic without mismatch the hysteresis is below its 0.12 mV step.
+  the latch to either sign, bisection trials on each side in one ngspice run (alterparam and reset keep
+  the mismatch draw). The corner benches take eight trials a side over +-15 mV (0.12 mV steps), and
+  model_mc four over +-16 mV (2 mV). On the schematic without mismatch the hysteresis is below its
+  0.12 mV step.
 - model_sqnr: the ideal loop gives 84.76 dB averaged over model_ideal's eight input bins (67, 193,
   331, 449, 577, 709, 839, 967 at 2^18 samples; the first prime past the middle of each eighth of the
   band, fixed before the first run), 83.4-85.7 dB a bin. The estimator meets its tests (a tone in
@@ -264,11 +266,15 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   the row's 0.1 dB margin is smaller than the spread of an eight-bin estimate. The loop is the
   specification's (NTF (1 - z^-1)^2, one bit) and its coefficients do not change an ideal bitstream,
   so no design change moves this figure. The bins stay as first chosen and the row is listed.
-- model_mc: each of the 200 samples simulates OTA1's offset and DC gain (ota1_offset, the DC sweep's
-  slope at the zero crossing, 61.6 dB at tt against ota1_ac's 61.6 dB), OTA1's AC and .noise (ota1_ac)
-  and the comparator's trip points (comp_trip), then runs the model at 2^16 samples with the sample's
-  seed. Settling and OTA2's gain stay ideal there, because they need int1_settle and ota2_ac (another
-  35 s a sample); model_sndr prints what each costs at ss_hot.
+- model_mc: each of the 200 samples runs ota1_mc and comp_trip, then the model at 2^16 samples with
+  the sample's seed. ota1_mc holds RST high, so OTA1's own reset amplifier sets ctrl and keeps the
+  output common mode at vcmo. At DC it stands in for the switched CMFB capacitors, which pass no DC,
+  with the same target and with no transient. Its DC sweep is ota1_offset's (offset, and the DC gain
+  as the slope at the zero crossing), with the OTA as the first kit device so that it takes the same
+  mismatch draw. Its AC and .noise then run with that offset applied at the input, which balances the
+  outputs, and give beta fu and the noise densities. Settling and OTA2's gain stay ideal there,
+  because they need int1_settle and ota2_ac (another 35 s a sample); model_sndr prints what each costs
+  at ss_hot.
 - Cost in the whole sign-off of 2026-12-24 (commit 6b8b522, 8 runs at once): model_sndr 39-41 s of CPU
   a corner, selftest 47-52 s, model_mc 16.9 s a sample on average (21 s at most, 56 CPU minutes for
   the 200 samples) against the plan's 15 s, model_ideal 6 s, mod_agree 40 s for its blocks and the model
@@ -280,6 +286,31 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   Monte Carlo 77.7 dB at worst of 200; the self-test counts 3072 / 1024 at every corner, and 3067-3077 /
   1019-1029 with OTA1 offset at +-3 sigma; x1 rms 82.8 mV on transistors against 83.9 mV in the model
   (1.35 %).
+- model_mc cost, second round (model, extracted OTA1, schematic comparator; `signoff sim
+  signoff/pelsupplymod.toml model_mc --corner ss_hot --samples 10`, seeds 1-10, beside other runs).
+  Before: 19.2 s of CPU a sample (cpu_s, 17.3-21.9 s, two samples at once). One sample's decks alone:
+  ota1_ac 8.2 s (its 2.3 us transient 6.3 s, the 30 operating points of the ctrl bisection 1.0 s),
+  comp_trip 9.0 s (16 trials of about 0.55 s), ota1_offset 1.1 s, the model 0.2 s.
+  - OTA1 from ota1_mc (above) takes 1.0-1.4 s. The reset loop puts the output common mode 2-10 mV
+    above the one that the SC CMFB reaches in ota1_ac's transient (0.351-0.363 V against
+    0.341-0.355 V over seeds 1-10).
+  - comp_trip takes four trials a side over +-16 mV, so each reading is within 1 mV of its trip point.
+    The loop shapes an error at the quantizer like its own quantization error. With seed 1's
+    parameters the model's SNDR, averaged over seeds 1-10, stays at 78.7-79.3 dB for comparator
+    offsets from -10 to +15 mV and for hysteresis of -0.5 to +1 mV, against a 0.5 dB spread from seed
+    to seed and the 70 dB pass mark. A reading error spread over +-1 mV adds 0.58 mV rms, so a
+    3.2 mV sigma would read 3.25 mV. The 5 mV stretch row is judged by comp_offset at 0.2 mV a
+    strobe and does not use these readings. Five trials a side (1 mV) took 7.65 s a sample with
+    `-j 1` and were not kept, to leave margin under CI load.
+  - After, with `-j 1`: 6.55 s a sample (5.4-7.7 s, load 3-4) and 7.09 s in an earlier run at a
+    higher load. The whole row (200 samples, `-j 2`, load 4-7): 6.79 s a sample on average, 8.29 s at
+    most, all 200 samples at sndr_ok = 1, worst SNDR 77.9 dB, comparator offset sigma 3.40 mV.
+  - Same seeds before and after: OTA1 offset and gain are equal to every printed digit. The comparator
+    offset moved by 0.97 mV at most. OTA1's in-band white and 1/f terms moved by 0.24 uV and 0.54 uV
+    at most, because ota1_ac has the bench's capacitors ahead of the OTA and so drew another OTA1
+    than ota1_offset (seed 1: -0.35 mV against -0.18 mV). A sample's OTA1 figures now come from one
+    draw. SNDR moved by 0.97 dB at most and by +0.04 dB on average, within the spread of a single
+    record, and every sample gave sndr_ok = 1 before and after.
 - model_sndr's sndr_without_*_db figures each take one term out of the same seeded run. The loop is
   chaotic, so a change that alters one decision gives another noise realisation: differences under
   about 1 dB (sndr_without_comp_db 80.2 dB at ss_hot, where the comparator's only term is a 0.06 mV
