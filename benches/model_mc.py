@@ -24,8 +24,8 @@ def main():
     # The mismatch draw moves OTA1's offset and gain and the comparator's offset, so those are
     # simulated in every sample. Settling and OTA2's gain stay ideal here: model_sndr prints what
     # each costs at the corner (sndr_without_settling_db, sndr_without_gain_db).
-    # The comparator's offset and hysteresis need only 2 mV steps here, because the loop shapes any error
-    # at the quantizer like its own quantization error.
+    # The comparator's offset and hysteresis need only 2 mV steps here, because the loop shapes any
+    # error at the quantizer like its own quantization error.
     ota1, comp = corner.ota1_sample(), corner.comp(COMP_SEARCH)
     loop, terms = corner.loop_from(temp, ota1_figures=ota1, comp_figures=comp, ota1_dc_figures=ota1)
     corner.print_loop(loop, terms)
