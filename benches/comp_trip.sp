@@ -57,6 +57,11 @@ foreach side 1 -1
     setplot const
     let k = k + 1
   end
+  * a trip point that never left the span's end lies outside it: no reading
+  if lo <= -span | hi >= span
+    echo "error: trip point outside +-$&span V"
+    quit 1
+  end
   if sgn > 0
     let trip_after_high_mv = (lo + hi)/2*1e3
   else
