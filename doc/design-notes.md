@@ -178,6 +178,58 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   segment's end), so that a stop costs one segment, and the failing instant rerun alone at reltol 1e-4
   to find the device that drives the NaN.
 
+- Cause of the NaN stops, found with an instrumented copy of the kit's PSP 103 (compiled outside the
+  project, printing every instance with a terminal beyond 20 V or a non-finite current or charge). In
+  a failing step one Newton solve puts a handful of nodes hundreds of volts off the rails, two or
+  three iterations later they reach 1e6 V, and the next solve is NaN everywhere. No device term goes
+  NaN at a normal bias, so trapping invalid operations could not find it. The runaway starts where a
+  positive-feedback stage switches inside one step of 0.25-0.5 ns: the comparator (its latch on sp and
+  sn and the gates after it, q, qb, ready, doutb, dout, about 20 ps a stage) while it regenerates or
+  resets, and int1's bootstrapped input switches (xin_p, xin_n, the gate network g, t, x, c) at
+  turn-on. The kit's PSP has no $limit, so nothing bounds the update. After a failed step ngspice
+  starts the smaller step from the last, diverged iterate, because the OSDI devices are evaluated at
+  the previous solution vector and not at a prediction, so every smaller step fails too. The node named
+  in the message is only the first one checked.
+- No change outside the drawn blocks removed it, so both guards stay. The attempts below are
+  guard-free runs. The comparator alone ran comp_offset's deck with a +-1.5 mV ramp (one strobe per
+  0.02 mV step, 300 strobes), no mismatch, at tt, ss_hot and ff_cold, the ramp shifted by 0, +0.37 and
+  -0.61 mV. The whole modulator ran 60-cycle copies of mod_dc at u = +0.5 (63 cycles counted with the
+  reset, schematic but for the extracted OTA1 and int1, about 8 ngspice runs on the machine).
+
+  | comparator variant | runs stopped |
+  |---|---|
+  | as drawn | 6 of 9 |
+  | 20 fF on q, qb, doutb and ready | 1 of 3 |
+  | 60 fF on those and dout, 20 fF on spb, snb and the gate stacks | 1 of 2 |
+  | kit antenna diodes (dantenna, dpantenna) on 16 inner nodes | 2 of 2, within 0.5 us |
+  | SR latch at L = 0.5 um | 3 of 4 |
+  | DOUT buffer at L = 0.5 um | 0 of 4 |
+  | ready AOI22 at L = 0.5 um | 0 of 4 |
+  | SR latch, ready and DOUT buffer at L = 0.5 um | 0 of 9 |
+  | ready and DOUT buffer at L = 0.5 um | 0 of 3 |
+  | as drawn, comp_offset at ss_hot, 30 mismatch samples | 10 of 30 |
+  | ready and DOUT buffer at L = 0.5 um, the same 30 samples | 10 of 30 |
+
+  | modulator change | corner | result | iterations, points a cycle | CPU a cycle |
+  |---|---|---|---|---|
+  | none | tt | stop at 6.27 us | - | - |
+  | none | ss_hot | stop at 0.51 us | - | - |
+  | none | ff_cold | stop at 0.99 us | - | - |
+  | 20 fF on q, qb and ready, 2-5 fF inside the comparator | ss_hot, ff_cold | no stop in 15 cycles | - | - |
+  | comparator's SR latch, ready and DOUT buffer at L = 0.5 um | tt | 63 cycles | 1451, 212 | 3.9 s |
+  | the same | ss_hot | 63 cycles | 1240, 200 | 3.3 s |
+  | the same | ff_cold | stop at 0.21 us, swboot turn-on | - | - |
+  | the same, selgate's enable gates at L = 0.5 um | ff_cold | stop at 0.41 us | - | - |
+  | the same, swboot's control devices at L = 0.5 um (int1 extraction edited) | ff_cold | 63 cycles | 1661, 223 | 4.7 s |
+
+  Longer gates after the comparator's latch ended every run of the stress deck, but with mismatch
+  comp_offset stopped in 10 of 30 samples with them as without them (other samples each time). The
+  instrumented runs show sp and sn leaving the rails too, so the latch itself starts it as well. The
+  swboot variant is one run on an edited extraction of the drawn int1. None of these was kept, and no
+  run was compared with the reltol 1e-4 reference, because none ended every run. A lasting fix needs
+  voltage limiting in the device model or a simulator that restarts a rejected step from the last
+  accepted solution. Until then the step must stay short wherever these stages switch.
+
 ## layout
 - OTA1 (layout/ota1.tcl) and int1 (layout/int1.tcl, OTA1 as its subcell) are drawn with the kit's
   devices placed and wired by the scripts. Magic writes a device a finger (OTA1 200 fingers, int1 292),
