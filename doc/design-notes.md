@@ -167,7 +167,10 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   judge there, and we keep trtol 20 on the strength of tt and the equal means.
 - The idle devices stay: about 90 of the 386 (the test-level switches, the OTAs' reset amplifiers,
   the test gating in selgate) do not switch in normal mode but are evaluated at every iteration. Their
-  removal needs another test multiplexer, which is an architecture change.
+  removal needs another test multiplexer, which is an architecture change. The largest group, the
+  four test-level swboot cells (40 devices), and OTA1's reset amplifier sit inside the drawn int1, so
+  the change is left for the next drawing of int1 and OTA1, where the multiplexer and the reset path
+  can be redrawn and reviewed together. It was not tried here.
 - PSP 103 compiled from the kit's Verilog-A by openvaf-r -O3 for x86-64-v3 (`make osdi`, which
   stops where the CPU lacks an x86-64-v3 flag or openvaf-r is missing) cannot be simulated through
   signoff. Its start-up file loads every .osdi of the kit first and the configuration's `osdi` and
@@ -254,6 +257,28 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   run was compared with the reltol 1e-4 reference, because none ended every run. A lasting fix needs
   voltage limiting in the device model or a simulator that restarts a rejected step from the last
   accepted solution. Until then the step must stay short wherever these stages switch.
+- Most of the guard's cost is ngspice's restart after each breakpoint: the first step after one is a
+  tenth of the interval at first order, so each 0.25 ns interval takes about four points. A step
+  limit without breakpoints was tried in its place: a sine on a 1 pF bench capacitor, switched on for
+  the 10 ns after each CLK edge (a B-source of time, so no breakpoints), whose truncation error keeps
+  the step short there. 60-cycle copies of mod_dc at u = +0.5 (`signoff sim`, six to eight runs on
+  the machine), against 1845 iterations and 509 points a cycle with the breakpoints at tt:
+
+  | sine | tt | ss_hot | ff_cold |
+  |---|---|---|---|
+  | 400 MHz | 1374 it, 243 pts | stop at 2.26 us (7.4 ns after a falling edge) | 1561 it, 262 pts |
+  | 600 MHz | 1427 it, 264 pts | 1319 it, 246 pts | 1589 it, 288 pts |
+  | 800 MHz | 1529 it, 294 pts | 1433 it, 282 pts | 1723 it, 317 pts |
+
+  At most a quarter of the iterations go, and the 400 MHz window already stopped one run in three, so
+  the margin of 600 MHz over the whole sign-off's 39 runs is not shown by three short runs. The
+  breakpoints stay.
+- Side by side on one machine (`simcost.sh` on commit b1043dd and on the sources with the swing row
+  moved to mod_dc, both at once, 2026-12-24): 1845 iterations and 541 points a cycle in both,
+  6.63 s and 6.11 s of CPU a cycle. The CPU a cycle is unchanged within the 20 % drift of this
+  measurement, so the target of 0.6 of b1043dd is missed. What came down is the number of runs:
+  int1_swing reads mod_dc's runs at +-0.8 FS, which main_tt shares at tt, so mod_swing's eight runs
+  became six more of mod_dc and two 221-cycle runs are gone.
 
 ## layout
 - OTA1 (layout/ota1.tcl) and int1 (layout/int1.tcl, OTA1 as its subcell) are drawn with the kit's
