@@ -85,19 +85,6 @@ def comp_res(d):
     say("qqb_ns", core.same_side_time(t, q, qb, vdd) * 1e9)
 
 
-def comp_offset(d):
-    data = core.read_raw(d / "comp_offset.raw")
-    t = core.column(data, "time")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not np.isfinite(vdd):
-        raise MeasureError("SIGNOFF_VDD is not set")
-    vin, dec = core.decisions(t, core.column(data, "clk"), core.column(data, "q"),
-                              core.column(data, "vid"), vdd)
-    off, (up, down) = core.trip_offset(vin, dec)
-    say("offset_mv", off * 1e3)
-    say("hyst_mv", (up - down) * 1e3)
-
-
 def int1_settle(d):
     """Six transfers: the first only sets x1; at the row's references the second with the DAC closing
     at once and the third with it 23 ns late; a short one that sets x1 for the next; at the
@@ -270,7 +257,7 @@ def mod_test(d):
                                                 samples))
 
 
-BENCHES = {f.__name__: f for f in (ota_ac, ota_loop, comp_res, comp_offset, int1_settle, mod_dc,
+BENCHES = {f.__name__: f for f in (ota_ac, ota_loop, comp_res, int1_settle, mod_dc,
                                    mod_startup, mod_recover, mod_agree, mod_test)}
 
 

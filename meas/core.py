@@ -329,38 +329,6 @@ def same_side_time(t, q, qb, vdd, min_stretch=1e-9, step=20e-12):
     return float(dur[dur > min_stretch].sum())
 
 
-def decisions(t, clk, q, vid, vdd):
-    """(input at each strobe, latched decision of that strobe read just before the next one)."""
-    edges = crossings(t, clk, vdd / 2, rising=True)
-    if edges.size < 3:
-        raise MeasureError("fewer than three strobes")
-    vin = sample(t, vid, edges[:-1])
-    dec = sample(t, q, edges[1:] - 0.5e-9) > vdd / 2
-    return vin, dec.astype(int)
-
-
-def trip_offset(vin, dec):
-    """Offset from a staircase that rises then falls: the mean of the up-trip (midway between the
-    last 0 and the first 1 after it on the rising part) and the down-trip (the same on the falling
-    part). Signed, in the unit of vin."""
-    vin = np.asarray(vin, float)
-    dec = np.asarray(dec, int)
-    k = int(np.argmax(vin))
-    if k == 0 or k == vin.size - 1:
-        raise MeasureError("the input does not rise and then fall")
-    trips = []
-    for seg_v, seg_d, rising in ((vin[:k + 1], dec[:k + 1], True), (vin[k:], dec[k:], False)):
-        if rising and np.any(np.diff(seg_v) < 0) or (not rising and np.any(np.diff(seg_v) > 0)):
-            raise MeasureError("the staircase is not monotonic on each side")
-        target = (0, 1) if rising else (1, 0)
-        idx = [i for i in range(seg_d.size - 1) if (seg_d[i], seg_d[i + 1]) == target]
-        if not idx:
-            raise MeasureError("no trip on the " + ("rising" if rising else "falling") + " part")
-        i = idx[-1] if rising else idx[0]
-        trips.append(0.5 * (seg_v[i] + seg_v[i + 1]))
-    return 0.5 * (trips[0] + trips[1]), trips
-
-
 # ---- AC -------------------------------------------------------------------------------------------
 
 def _log_cross(f, mag, level=1.0):

@@ -247,21 +247,6 @@ class Comparator(unittest.TestCase):
         qb = np.where((t > 150e-9) & (t < 160e-9), 0.0, qb)  # 10 ns both low: a lost state
         self.assertAlmostEqual(core.same_side_time(t, q, qb, VDD), 10e-9, delta=0.1e-9)
 
-    def test_trip_offset(self):
-        up = np.arange(-20e-3, 20.01e-3, 0.5e-3)
-        vin = np.concatenate((up, up[::-1][1:]))
-        dec = np.concatenate(((up > 3.1e-3).astype(int), (up[::-1][1:] > 0.9e-3).astype(int)))
-        off, (u, dn) = core.trip_offset(vin, dec)
-        self.assertAlmostEqual(u, 3.25e-3, places=6)
-        self.assertAlmostEqual(dn, 0.75e-3, places=6)
-        self.assertAlmostEqual(off, 2.0e-3, places=6)
-        off_neg, _ = core.trip_offset(vin, (vin > -2.1e-3).astype(int))
-        self.assertAlmostEqual(off_neg, -2.25e-3, places=6)   # the sign is kept
-        with self.assertRaises(MeasureError):
-            core.trip_offset(up, (up > 0).astype(int))   # never falls
-        with self.assertRaises(MeasureError):
-            core.trip_offset(vin, np.zeros(vin.size, int))  # never trips
-
 
 class AC(unittest.TestCase):
     def test_two_pole_loop(self):

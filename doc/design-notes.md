@@ -117,7 +117,7 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   fast edge followed a quiet stretch. comp_res, which runs at a 0.2 ns step limit, never failed; a
   0.25 ns limit on the whole modulator run cost up to 3 times the CPU time. Fix: breakpoints every
   0.25 ns for 10 ns after both CLK edges (one PWL source repeating each period, in benches/mod_pins.inc
-  and benches/comp_offset.sp): after each one ngspice steps 0.025 ns and grows from there; a 20-cycle
+  and the comparator's offset deck): after each one ngspice steps 0.025 ns and grows from there; a 20-cycle
   tt run took the same CPU time as with the first guard, and every run of the whole sign-off of
   2026-12-23 (38 modulator runs, 30 comparator samples) ended cleanly.
 - The bench mod_agree gave no power in the first CI run: ngspice's `write` names a vector that `let`
@@ -401,8 +401,8 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
     parameters the model's SNDR, averaged over seeds 1-10, stays at 78.7-79.3 dB for comparator
     offsets from -10 to +15 mV and for hysteresis of -0.5 to +1 mV, against a 0.5 dB spread from seed
     to seed and the 70 dB pass mark. A reading error spread over +-1 mV adds 0.58 mV rms, so a
-    3.2 mV sigma would read 3.25 mV. The 5 mV stretch row is judged by comp_offset at 0.2 mV a
-    strobe and does not use these readings. Five trials a side (1 mV) took 7.65 s a sample with
+    3.2 mV sigma would read 3.25 mV. The 5 mV stretch row is judged by comp_offset, which runs the same
+    deck at eight trials a side (0.12 mV), and does not use these readings. Five trials a side (1 mV) took 7.65 s a sample with
     `-j 1` and were not kept, to leave margin under CI load.
   - After, with `-j 1`: 6.55 s a sample (5.4-7.7 s, load 3-4) and 7.09 s in an earlier run at a
     higher load. The whole row (200 samples, `-j 2`, load 4-7): 6.79 s a sample on average, 8.29 s at
@@ -420,6 +420,12 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   cost.
 
 ## CI time
+- comp_offset's 300-strobe ramp (0.2 mV a strobe, 58.8 us of transient with the time-step guard)
+  took about 2.5 minutes a sample under CI load, so its 30 samples held most of the cores for about
+  ten minutes in the whole sign-off of 73c0306 and delayed the next modulator runs by as much. The
+  bench now runs comp_trip's bisection (eight trials a side over +-15 mV, 0.12 mV, the guard kept)
+  at about 10 s a sample. Over the same 30 seeds at tt it gives an offset sigma of 3.176 mV, against
+  3.179 mV from the ramp (`signoff sim`, outside CI).
 - The whole sign-off of 2026-12-24 on commit 6b8b522 took 6568 s (.ci/run, 8 cores), against 3954 s
   before the model and the logic. model_mc's 200 samples (56 CPU minutes) were started before the
   transistor benches of the project's own rows, which then ran last, and `make sndr-long` ran beside
