@@ -123,7 +123,8 @@ only cost or clarity suffers. Figures not met stand in ``signoff/pending`` with 
      - medium
      - x1 is sampled once a cycle, at the end of the integration phase, in the transistors and the
        model.
-     - mod_swing; mod_agree prints x1_rms_v (transistors) and x1_rms_model_v, row model_agreement.
+     - mod_dc prints x1_peak_v (held once a cycle, row int1_swing); mod_agree prints x1_rms_v
+       (transistors) and x1_rms_model_v, row model_agreement.
    * - DR-16
      - The settling row's step is made with 0.95/0.15 V references that the circuit never has, so a
        model fitted to it gets a wrong time constant.

@@ -432,6 +432,20 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   the sign-off for its first 80 minutes. Listing the 533-cycle and 221-cycle modulator benches ahead
   of the model's benches in signoff/pelsupplymod.toml is the next step to try, so that the short
   samples fill the cores at the end; it was not tried in this run.
+- The whole sign-off of 2026-12-24 on commit 2296651 (.ci/run, clean clone, empty HOME, 8 cores,
+  no other work on the machine) took 4891 s and 578 CPU minutes, against 5386 s and 641 CPU minutes
+  on commit b1043dd. Three changes went in, each recorded above: the swing row reads mod_dc's runs
+  (mod_swing's runs gone) with the project's long modulator rows listed first; model_mc at 5.8 s of
+  CPU a sample on average under CI load (9.2 s at most; 16.9 s before); comp_offset by bisection.
+  The target of 60 minutes is missed: the 24 mod_dc runs took 359 CPU minutes (about 15 minutes each,
+  3.7-4.6 s a cycle with 8 runs at once), and the last 15 minutes ran only the three mismatch samples
+  of dc_transfer_mismatch, because the 221-cycle runs are all about as long and signoff starts the
+  included rows (model_mc, comp_offset among them) before the project's. What is left is the cost of
+  a modulator cycle (simulation, the side-by-side figure).
+- An earlier whole sign-off on commit 73c0306, on another machine of the same kind, ran 3.9-4.3 ms
+  a Newton iteration with 8 runs at once (2.1-2.3 ms in the run above) and was on course for about
+  140 minutes when it was cut off; its figures are lost. The CI time can nearly double
+  between machines of one kind, and only a cheaper cycle keeps it under CI's 120-minute limit.
 
 ## self-test logic
 - logic_tb, first Verilator run: mod_rst stayed low while rst_n was low at power-up. Cause: Verilator
