@@ -264,5 +264,5 @@ Pictures written by `make layout-png` (tools/layout_png.py, their generator) fro
 ![Integrator outputs and DOUT, -6 dBFS sine, tt](img/main_tt.png)
 
 Integrator outputs x1, x2 and DOUT over the 512 cycles after 20, -6 dBFS 10 kHz sine at tt (bench
-mod_agree, schematic, the main job's run at tt of 2026-12-23, before OTA1 and int1 were drawn), written
-by `make` (tools/main_job.py, its generator).
+mod_agree, schematic with int1 and OTA1 extracted, the main job's run at tt of 2026-12-24 on a fresh
+clone of commit 2296651), written by `make` (tools/main_job.py, its generator).
