@@ -19,7 +19,7 @@ VIP inp 0 PWL(0 {0.25 + vpre/2} 120n {0.25 + vpre/2} 140n {0.25 + vtest/2})
 VIN inn 0 PWL(0 {0.25 - vpre/2} 120n {0.25 - vpre/2} 140n {0.25 - vtest/2})
 
 x1 vdd vss inp inn clk q qb ready dout comp
-* time-step guard as in comp_offset (bench only): breakpoints every 0.25 ns for 10 ns after each clk edge
+* time-step guard as in mod_pins.inc (bench only): breakpoints every 0.25 ns for 10 ns after each clk edge
 VBRK brk 0 PWL(0 0 20.00n 0 20.25n 1 20.50n 0 20.75n 1 21.00n 0 21.25n 1 21.50n 0 21.75n 1 22.00n 0 22.25n 1 22.50n 0 22.75n 1 23.00n 0 23.25n 1 23.50n 0 23.75n 1 24.00n 0 24.25n 1 24.50n 0 24.75n 1 25.00n 0 25.25n 1 25.50n 0 25.75n 1 26.00n 0 26.25n 1 26.50n 0 26.75n 1 27.00n 0 27.25n 1 27.50n 0 27.75n 1 28.00n 0 28.25n 1 28.50n 0 28.75n 1 29.00n 0 29.25n 1 29.50n 0 29.75n 1 30.00n 0 70.00n 0 117.65n 0 117.90n 1 118.15n 0 118.40n 1 118.65n 0 118.90n 1 119.15n 0 119.40n 1 119.65n 0 119.90n 1 120.15n 0 120.40n 1 120.65n 0 120.90n 1 121.15n 0 121.40n 1 121.65n 0 121.90n 1 122.15n 0 122.40n 1 122.65n 0 122.90n 1 123.15n 0 123.40n 1 123.65n 0 123.90n 1 124.15n 0 124.40n 1 124.65n 0 124.90n 1 125.15n 0 125.40n 1 125.65n 0 125.90n 1 126.15n 0 126.40n 1 126.65n 0 126.90n 1 127.15n 0 127.40n 1 127.65n 0 195.30n 0) r=0
 RBRK brk 0 1meg
 * next stage: dacgate's gates on q and qb, the pin on dout

@@ -173,7 +173,8 @@ only cost or clarity suffers. Figures not met stand in ``signoff/pending`` with 
        and AC (ota1_offset is the DC sweep).
      - model_mc prints cpu_s a sample, row mc_yield (200 samples at ss_hot): 16.9 s a sample on average
        in the whole sign-off of 6b8b522; 6.8 s with OTA1 from one DC, AC and .noise run (ota1_mc) and
-       the comparator bisection at four trials a side (200 samples through `signoff sim`, outside CI).
+       the comparator bisection at four trials a side (200 samples through `signoff sim`, outside CI),
+       and 5.8 s on average (9.2 s at most) in the whole sign-off of 2296651.
    * - DR-22
      - The modulator runs, the Monte Carlo, a Ci1 fault on the 533-cycle run and the drawn blocks'
        configurations in series come to about 115 minutes.

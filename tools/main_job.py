@@ -99,7 +99,7 @@ def report_sine(run):
     ax[2].step(te * 1e6, b, where="post", lw=0.4, color="C2")
     ax[2].set_ylabel("DOUT")
     ax[2].set_xlabel("time (us)")
-    ax[0].set_title("pelsupplymod, transistors (OTA1 extracted), tt: -6 dBFS 10 kHz sine (bench mod_agree)", fontsize=9)
+    ax[0].set_title("pelsupplymod, transistors (int1 with OTA1 extracted), tt: -6 dBFS 10 kHz sine (bench mod_agree)", fontsize=9)
     fig.tight_layout()
     out = Path("doc/img/main_tt.png")
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -424,8 +424,10 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   took about 2.5 minutes a sample under CI load, so its 30 samples held most of the cores for about
   ten minutes in the whole sign-off of 73c0306 and delayed the next modulator runs by as much. The
   bench now runs comp_trip's bisection (eight trials a side over +-15 mV, 0.12 mV, the guard kept)
-  at about 10 s a sample. Over the same 30 seeds at tt it gives an offset sigma of 3.176 mV, against
-  3.179 mV from the ramp (`signoff sim`, outside CI).
+  at about 10 s a sample. Over the same 30 seeds at tt (schematic comparator) it gives an offset sigma
+  of 3.176 mV, against 3.179 mV from the ramp (`signoff sim`, outside CI); the whole sign-off of 2296651
+  gives 3.176 mV. Its arithmetic is tested on a stand-in comparator with a set trip point and
+  hysteresis (tests/test_comp_trip.py).
 - The whole sign-off of 2026-12-24 on commit 6b8b522 took 6568 s (.ci/run, 8 cores), against 3954 s
   before the model and the logic. model_mc's 200 samples (56 CPU minutes) were started before the
   transistor benches of the project's own rows, which then ran last, and `make sndr-long` ran beside

@@ -15,3 +15,6 @@ logic_flow_slow.rpt, logic_flow_fast.rpt and logic_flow_metrics.json are cut fro
 flow on rtl/selftest.sv; logic_flow_negative.rpt, logic_flow_no_hold.rpt, logic_flow_garbled.rpt and
 logic_flow_no_drc.rpt are typed in (a negative slack, a missing hold line, a garbled number, a missing
 DRC section) for the parsers of benches/logic_flow.py.
+
+comp_ideal.spice is a comparator stand-in with a set trip point and hysteresis (B-sources), typed in
+for the known-answer tests of benches/comp_trip.sp's bisection (tests/test_comp_trip.py).
