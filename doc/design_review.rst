@@ -266,9 +266,11 @@ only cost or clarity suffers. Figures not met stand in ``signoff/pending`` with 
        lands nothing.
      - high
      - The swing row reads mod_dc's own runs (mod_swing removed, 8 runs fewer); the project's long
-       modulator rows run first; the NaN at a fast edge cured at its source so the time-step guard
-       can go; model_mc cheaper a sample; target CPU a cycle <= 0.6 of b1043dd's, side by side, and
-       CI <= 60 minutes with its CPU minutes recorded.
+       modulator rows run first; model_mc cheaper a sample; comp_offset by bisection; target CPU a
+       cycle <= 0.6 of b1043dd's, side by side, and CI <= 60 minutes with its CPU minutes recorded.
+       The NaN at a fast edge is traced to the comparator's latch and int1's bootstrapped switches
+       but not cured, so the time-step guard stays (signoff/pending: time_step_guard); the CPU a
+       cycle and CI's time stand in signoff/pending with their attempts.
      - .ci/run prints its wall time and CPU minutes; ../shared/tools/simcost.sh side by side for the
        ratio. Figures in the README and in signoff/pending (sim_cpu_per_cycle, ci_wall_time,
        ci_cpu_minutes).

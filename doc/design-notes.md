@@ -279,6 +279,35 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   measurement, so the target of 0.6 of b1043dd is missed. What came down is the number of runs:
   int1_swing reads mod_dc's runs at +-0.8 FS, which main_tt shares at tt, so mod_swing's eight runs
   became six more of mod_dc and two 221-cycle runs are gone.
+- The comparator's gates after its latch (NAND latch, ready AOI22, DOUT buffer) at L = 0.5 um, widths
+  kept, with the modulator decks' guard after the falling CLK edge removed and the 10 ns after the
+  rising edge kept. Not kept. Each of those edges took 0.2-0.5 ns (DOUT 10-90 %: 0.35 / 0.24 ns at
+  tt, 0.48 / 0.35 ns at ss_hot) instead of about 20 ps; comp_res read 8.29 ns at ss_hot and 7.00 ns
+  at ss_cold (7.15 and 6.18 ns as drawn), 3.86-6.75 ns at the five crossings of tools/crossings.toml,
+  q = qb for 0 ns everywhere (`signoff sim`, schematic). 221-cycle mod_dc runs (`signoff sim`,
+  schematic but for the extracted OTA1 and int1, six to nine runs on the machine):
+
+  | corner | u (FS) | result | iterations a cycle | points a cycle | CPU s a cycle |
+  |---|---|---|---|---|---|
+  | tt | +0.5, -0.8 | ended | 1610, 1596 | 367, 365 | 2.79, 2.72 |
+  | ss_hot | +0.5, -0.5, -0.8 | ended | 1520, 1516, 1478 | 354, 354, 349 | 2.53, 2.49, 2.52 |
+  | ss_cold | +0.5, -0.5, +0.8, -0.8 | ended | 1572, 1579, 1528, 1541 | 363, 363, 358, 359 | 2.56, 2.79, 2.61, 2.74 |
+  | ff_cold | +0.5, -0.5, +0.8, -0.8 | ended | 1739, 1750, 1719, 1727 | 381, 382, 378, 379 | 2.96, 2.80, 2.98, 3.05 |
+  | tt, mismatch draws 1-3 of dc_transfer_mismatch | +0.5 | draw 3 stopped at 40.74 us (cycle 208, about 4 ns after a falling CLK edge) | - | - | - |
+
+  Without any guard the same circuit stopped at tt (u = +0.5, 13.49 us, cycle 69, 5.6 ns after a
+  rising CLK edge, where int1's bootstrapped switches turn on and the comparator resets) and ran all
+  221 cycles at ss_hot (u = +0.8, 1228 iterations and 197 points a cycle). Against a reltol 1e-4 run
+  of the same circuit with the whole guard (tt, u = +0.5: 2294 iterations and 598 points a cycle),
+  the reduced guard's bitstream left the reference's at cycle 90 with the held x1 within 185 uV
+  (0.11 % of its 169 mV peak) and x2 within 2.1 mV before it, and the whole guard at reltol 3e-4 left
+  it at cycle 52 with x1 within 120 uV (0.075 %); the mean over the 200 counted cycles was the same in
+  all three (0.7562). Side by side (`simcost.sh` on commit b1043dd and on this change, both at once,
+  the machine otherwise idle, 2026-12-24): 1598 against 1845 iterations and 417 against 541 points a
+  cycle, 2.19 s against 2.50 s of CPU a cycle, a ratio of 0.88. The stop in a mismatch draw, which
+  the whole sign-off runs, shows what comp_offset showed: with mismatch the latch itself still runs
+  away at its decision, so the falling edge keeps its guard, and without that half the change saves
+  nothing; the comparator stays as drawn.
 
 ## layout
 - OTA1 (layout/ota1.tcl) and int1 (layout/int1.tcl, OTA1 as its subcell) are drawn with the kit's
