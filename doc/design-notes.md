@@ -283,7 +283,7 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   kept, with the modulator decks' guard after the falling CLK edge removed and the 10 ns after the
   rising edge kept. Not kept. Each of those edges took 0.2-0.5 ns (DOUT 10-90 %: 0.35 / 0.24 ns at
   tt, 0.48 / 0.35 ns at ss_hot) instead of about 20 ps; comp_res read 8.29 ns at ss_hot and 7.00 ns
-  at ss_cold (7.15 and 6.18 ns as drawn), 3.86-6.75 ns at the five crossings of tools/crossings.toml,
+  at ss_cold (7.15 and 6.18 ns with the short gates), 3.86-6.75 ns at the five crossings of tools/crossings.toml,
   q = qb for 0 ns everywhere (`signoff sim`, schematic). 221-cycle mod_dc runs (`signoff sim`,
   schematic but for the extracted OTA1 and int1, six to nine runs on the machine):
 
@@ -307,7 +307,7 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   cycle, 2.19 s against 2.50 s of CPU a cycle, a ratio of 0.88. The stop in a mismatch draw, which
   the whole sign-off runs, shows what comp_offset showed: with mismatch the latch itself still runs
   away at its decision, so the falling edge keeps its guard, and without that half the change saves
-  nothing; the comparator stays as drawn.
+  nothing; the comparator keeps its short gates.
 
 ## layout
 - OTA1 (layout/ota1.tcl) and int1 (layout/int1.tcl, OTA1 as its subcell) are drawn with the kit's
@@ -473,6 +473,11 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   of dc_transfer_mismatch, because the 221-cycle runs are all about as long and signoff starts the
   included rows (model_mc, comp_offset among them) before the project's. What is left is the cost of
   a modulator cycle (simulation, the side-by-side figure).
+- The whole sign-off of 2026-12-24 on commit 726455d (.ci/run, clean clone, empty HOME, 8 cores, no
+  other work on the machine; the same benches as 2296651) took 4387 s and 502 CPU minutes, with every
+  value in the datasheet's tables equal to that run's. The 24 mod_dc runs took 336 CPU minutes (3.1-4.6 s a
+  cycle) and model_mc 3.9 s a sample on average (4.6 s at most). The 10 % less time with nothing
+  changed in what is simulated is the run-to-run drift of this machine.
 - An earlier whole sign-off on commit 73c0306, on another machine of the same kind, ran 3.9-4.3 ms
   a Newton iteration with 8 runs at once (2.1-2.3 ms in the run above) and was on course for about
   140 minutes when it was cut off; its figures are lost. The CI time can nearly double
