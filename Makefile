@@ -8,7 +8,7 @@
 #   make osdi       the kit's PSP 103 compiled for x86-64-v3 (build/osdi), outside CI; no bench loads it
 
 SHELL := /bin/bash
-CELLS := ota1 ota2 comp clkgen dacgate selgate bias swboot swn swn2 swn4 swnl swnl2 swp swp4 swt tdiv
+CELLS := ota1 ota2 comp clkgen dacgate selgate bias swboot swn swn2 swn4 swnl swnl2 swp swp4 swt swt10 tdiv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PY := build/venv/bin/python

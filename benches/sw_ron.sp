@@ -2,7 +2,8 @@ sw_ron: every switch cell over its node range, gates driven as in use; Ron x C a
 * Ron is taken with 10 mV across the switch (dc for the plain cells, transient for swboot, whose
 * gate is bootstrapped: Ron is read at the end of its second on phase, after a full precharge).
 * The cells are the ones the levels above instantiate:
-*   swboot  int1 input / test-level sampling on Cs1 = 1.1 pF, a over 0.3-0.8 V
+*   swboot  int1 input sampling on Cs1 = 1.1 pF, a over 0.3-0.8 V
+*   swt10  int1 test-level sampling on Cs1 = 1.1 pF, node 0.3-0.8 V
 *   swn2  int1 top plate to vcmi while sampling, 1.1 pF, node 0.2-0.3 V
 *   swnl2  int2 sampling of x1 on Cs2 = 0.275 pF, node 0.2-0.55 V
 *   swt  ffsum input on Cu = 25 fF, node 0.3-0.8 V
@@ -35,6 +36,9 @@ xnl anl bnl gon 0 swnl2
 vt at 0 0.55
 vdt bt at 0.01
 xt at bt gon goff vdd 0 swt
+vt10 at10 0 0.55
+vdt10 bt10 at10 0.01
+xt10 at10 bt10 gon goff vdd 0 swt10
 vp ap 0 0.8
 vdp bp ap 0.01
 xp ap bp goff vdd swp4
@@ -79,6 +83,13 @@ cq1 bq1 0 1.1p
 vq2 aq2 0 0.675
 xq2 vdd 0 aq2 bq2 en enb swboot
 cq2 bq2 0 1.1p
+* swt10 at the two test levels: injection onto b and the charge drawn from a each cycle
+vtq1 atq1 0 0.425
+xtq1 atq1 btq1 en enb vdd 0 swt10
+ctq1 btq1 0 1.1p
+vtq2 atq2 0 0.675
+xtq2 atq2 btq2 en enb vdd 0 swt10
+ctq2 btq2 0 1.1p
 * off state: small-signal feedthrough a -> b at 5.12 MHz onto 1.1 pF, with the switch off (en low at the op)
 vi ai 0 0.3 ac 1
 xi vdd 0 ai bi en enb swboot
@@ -111,6 +122,9 @@ let rcb = vecmax(r)
 dc vca 0.2 0.5 0.005
 let r = -0.01 / i(vdca)
 let rca = vecmax(r)
+dc vt10 0.3 0.8 0.005
+let r = -0.01 / i(vdt10)
+let rt10 = vecmax(r)
 * swboot off (en starts low): feedthrough a -> b at the clock frequency
 ac lin 1 5.12meg 5.12meg
 let ftdb = vdb(bi)
@@ -134,6 +148,10 @@ meas tran vq2on find v(bq2) at=388n
 meas tran vq2off find v(bq2) at=395n
 meas tran qa1 integ i(vq1) from=292.95n to=488.25n
 meas tran qa2 integ i(vq2) from=292.95n to=488.25n
+meas tran vtq1on find v(btq1) at=388n
+meas tran vtq1off find v(btq1) at=395n
+meas tran vtq2on find v(btq2) at=388n
+meas tran vtq2off find v(btq2) at=395n
 meas tran ileak avg i(vlb) from=200n to=290n
 * max(x, y) = (x + y + abs(x - y)) / 2
 let rbw = (rb1 + rb2 + abs(rb1 - rb2)) / 2
@@ -146,6 +164,7 @@ let ronc_n_ns = dc1.rn2 * 1.1p * 1e9
 let ronc_nl_ns = dc2.rnl2 * 0.275p * 1e9
 let ronc_t_ns = dc3.rt1 * 25f * 1e9
 let ronc_p_ns = dc4.rp4 * 1.1p * 1e9
+let ronc_t10_ns = dc8.rt10 * 1.1p * 1e9
 let rcm = (dc6.rcb + dc7.rca + abs(dc6.rcb - dc7.rca)) / 2
 let ronc_cm1_ns = rcm * 123f * 1e9
 let ronc_cm2_ns = rcm * 46f * 1e9
@@ -154,6 +173,7 @@ let tau_cm2_ns = (dc6.rcb + dc7.rca) * 46f * 1e9
 let x = (ronc_boot_ns + ronc_n_ns + abs(ronc_boot_ns - ronc_n_ns)) / 2
 let y = (ronc_nl_ns + ronc_t_ns + abs(ronc_nl_ns - ronc_t_ns)) / 2
 let x = (x + y + abs(x - y)) / 2
+let x = (x + ronc_t10_ns + abs(x - ronc_t10_ns)) / 2
 let y = (ronc_cm1_ns + ronc_cm2_ns + abs(ronc_cm1_ns - ronc_cm2_ns)) / 2
 let ronc_ns = (x + y + abs(x - y)) / 2
 let tau_s1_ns = (rbw + dc1.rn2) * 1.1p * 1e9
@@ -164,6 +184,7 @@ let ron_boot_kohm = rbw / 1000
 let ron_n_kohm = dc1.rn2 / 1000
 let ron_nl_kohm = dc2.rnl2 / 1000
 let ron_t_kohm = dc3.rt1 / 1000
+let ron_t10_kohm = dc8.rt10 / 1000
 let ron_p_kohm = dc4.rp4 / 1000
 let ron_n4_kohm = dc5.rn4 / 1000
 let ron_cmtg_kohm = dc6.rcb / 1000
@@ -173,12 +194,15 @@ let qinj_lo_fc = (vq1off - vq1on) * 1.1p * 1e15
 let qinj_hi_fc = (vq2off - vq2on) * 1.1p * 1e15
 let qa_lo_fc = -qa1 * 1e15
 let qa_hi_fc = -qa2 * 1e15
+let qinj_t10_lo_fc = (vtq1off - vtq1on) * 1.1p * 1e15
+let qinj_t10_hi_fc = (vtq2off - vtq2on) * 1.1p * 1e15
 let ileak_boot_pa = abs(ileak) * 1e12
 echo "ronc_boot_ns = $&ronc_boot_ns"
 echo "ronc_n_ns = $&ronc_n_ns"
 echo "ronc_nl_ns = $&ronc_nl_ns"
 echo "ronc_t_ns = $&ronc_t_ns"
 echo "ronc_p_ns = $&ronc_p_ns"
+echo "ronc_t10_ns = $&ronc_t10_ns"
 echo "ronc_cm1_ns = $&ronc_cm1_ns"
 echo "ronc_cm2_ns = $&ronc_cm2_ns"
 echo "ronc_ns = $&ronc_ns"
@@ -190,6 +214,7 @@ echo "ron_boot_kohm = $&ron_boot_kohm"
 echo "ron_n_kohm = $&ron_n_kohm"
 echo "ron_nl_kohm = $&ron_nl_kohm"
 echo "ron_t_kohm = $&ron_t_kohm"
+echo "ron_t10_kohm = $&ron_t10_kohm"
 echo "ron_p_kohm = $&ron_p_kohm"
 echo "ron_n4_kohm = $&ron_n4_kohm"
 echo "ron_cmtg_kohm = $&ron_cmtg_kohm"
@@ -199,6 +224,8 @@ echo "qinj_lo_fc = $&qinj_lo_fc"
 echo "qinj_hi_fc = $&qinj_hi_fc"
 echo "qa_lo_fc = $&qa_lo_fc"
 echo "qa_hi_fc = $&qa_hi_fc"
+echo "qinj_t10_lo_fc = $&qinj_t10_lo_fc"
+echo "qinj_t10_hi_fc = $&qinj_t10_hi_fc"
 echo "ileak_boot_pa = $&ileak_boot_pa"
 .endc
 .end

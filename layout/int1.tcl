@@ -231,6 +231,19 @@ foreach net $dac_lanes {
     int1::hwire m4 [dict get $dac_lane $net] 0 $dac_width 0.3
 }
 
+# ---- TEST-LEVEL TRANSMISSION GATES ----
+
+load int1_tg
+# swt10 as drawn in its schematic: 2 NMOS fingers and 4 PMOS fingers of 2.5 um, 0.5 um long
+set tg_nmos {{nmos 2.5 0.5 2 a en b}}
+set tg_pmos {{pmos 2.5 0.5 4 b enb a}}
+set tg_lanes {a b en enb vss vdd}
+lassign [int1::group $tg_nmos $tg_pmos vss vdd $tg_lanes 0] tg_right tg_lane tg_top
+set tg_width [expr {$tg_right + 0.5}]
+foreach net $tg_lanes {
+    int1::hwire m4 [dict get $tg_lane $net] 0 $tg_width 0.3
+}
+
 # ---- TOP-PLATE AND RESET SWITCHES ----
 
 load int1_tsw
@@ -286,7 +299,7 @@ set pitch_x 16.09                       ;# 14.69 um plate and a 1.4 um gap for t
 set pitch_y 15.49                       ;# 14.69 um plate and 0.8 um, over the 0.6 um wide-metal5 space
 set bus 0.8
 
-# switch column: the DAC group, then the six bootstrapped switches
+# switch column: the DAC group, then each side's input switch and its two test-level gates
 set sw_bottom [expr {$cb_y - 7.6}]
 set xs [expr {0.5 - $sw_left}]
 set y 0.5
@@ -294,28 +307,36 @@ box [lay::snap $xs]um ${y}um [lay::snap $xs]um ${y}um
 getcell int1_dac child 0 0
 select clear
 set dac_y $y
-set y [expr {$y + $dac_top + 0.6 - $sw_bottom}]
-# a, b, en and enb of each bootstrapped switch
-set boots {}
-lappend boots {inp bp_p ein einb}   ;# xin_p
-lappend boots {tp  bp_p es  esb}    ;# xtp_p
-lappend boots {tn  bp_p ex  exb}    ;# xtn_p
-lappend boots {inn bp_n ein einb}   ;# xin_n
-lappend boots {tn  bp_n es  esb}    ;# xtn_n
-lappend boots {tp  bp_n ex  exb}    ;# xtp_n
-set boot_y {}
-foreach b $boots {
-    box [lay::snap $xs]um [lay::snap $y]um [lay::snap $xs]um [lay::snap $y]um
-    getcell int1_swboot child 0 0
+set y [expr {$y + $dac_top + 0.6}]
+# cell, then a, b, en and enb of each sampling switch
+set samplers {}
+lappend samplers {int1_swboot inp bp_p ein einb}   ;# xin_p
+lappend samplers {int1_tg     tp  bp_p es  esb}    ;# xtp_p
+lappend samplers {int1_tg     tn  bp_p ex  exb}    ;# xtn_p
+lappend samplers {int1_swboot inn bp_n ein einb}   ;# xin_n
+lappend samplers {int1_tg     tn  bp_n es  esb}    ;# xtn_n
+lappend samplers {int1_tg     tp  bp_n ex  exb}    ;# xtp_n
+set sampler_y {}
+foreach b $samplers {
+    set cell [lindex $b 0]
+    if {$cell eq "int1_swboot"} {
+        set yc [expr {$y - $sw_bottom}]
+        set height 15.2
+    } else {
+        set yc $y
+        set height $tg_top
+    }
+    box [lay::snap $xs]um [lay::snap $yc]um [lay::snap $xs]um [lay::snap $yc]um
+    getcell $cell child 0 0
     select clear
-    lappend boot_y $y
-    set y [expr {$y + 15.8}]
+    lappend sampler_y $yc
+    set y [expr {$y + $height + 0.6}]
 }
-set column_top [expr {$y - 15.8 + $sw_bottom + 15.2}]
+set column_top [expr {$y - 0.6}]
 
 # left buses (metal3); the bottom plates of Cs1 come in from the array, so their buses are nearest it
 set left_nets {ph1d ph1db ph2d ph2db inp inn tp tn ein einb es esb ex exb da dab db dbb vrefp vrefn vdd vss bp_p bp_n}
-set xl [expr {$xs + max($sw_width, $dac_width) + 1.0}]
+set xl [expr {$xs + max($sw_width, $dac_width, $tg_width) + 1.0}]
 foreach net $left_nets {
     dict set xbus_left $net $xl
     set xl [expr {$xl + $bus}]
@@ -453,9 +474,14 @@ proc int1::reach {lanes map xfrom yoff buses} {
 set dac_map {}
 foreach net $dac_lanes {dict set dac_map $net $net}
 int1::reach $dac_lane $dac_map [expr {$xs + $dac_width - 0.3}] $dac_y $xbus_left
-foreach b $boots yb $boot_y {
-    lassign $b a bnet en enb
-    int1::reach $sw_lane [list a $a b $bnet en $en enb $enb vdd vdd vss vss] [expr {$xs + $sw_width - 0.3}] $yb $xbus_left
+foreach b $samplers yb $sampler_y {
+    lassign $b cell a bnet en enb
+    set ports [list a $a b $bnet en $en enb $enb vdd vdd vss vss]
+    if {$cell eq "int1_swboot"} {
+        int1::reach $sw_lane $ports [expr {$xs + $sw_width - 0.3}] $yb $xbus_left
+    } else {
+        int1::reach $tg_lane $ports [expr {$xs + $tg_width - 0.3}] $yb $xbus_left
+    }
 }
 set left_top [expr {max($column_top, $yr_edge)}]
 dict for {net xb} $xbus_left {

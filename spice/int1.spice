@@ -18,15 +18,17 @@
 + ein einb es esb ex exb da dab db dbb
 + ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db rst rstb outp outn
 
-* ---- sampling switches onto the bottom plates (bootstrapped: 0.3-0.8 V nodes, DR-3) ----------
+* ---- sampling switches onto the bottom plates (0.3-0.8 V nodes, DR-3) --------------------------
+* The input is bootstrapped. The test levels are fixed taps that need 0.03 FS, not 0.1 % settling, so
+* they take long-channel transmission gates, which idle in normal mode at 2 devices instead of 10.
 * P side: INP (normal), tp (TSEL = 0: straight), tn (TSEL = 1: crossed)
 xin_p  vdd vss inp bp_p ein einb swboot
-xtp_p  vdd vss tp  bp_p es  esb  swboot
-xtn_p  vdd vss tn  bp_p ex  exb  swboot
+xtp_p  tp  bp_p es  esb  vdd vss swt10
+xtn_p  tn  bp_p ex  exb  vdd vss swt10
 * N side: INN (normal), tn (straight), tp (crossed)
 xin_n  vdd vss inn bp_n ein einb swboot
-xtn_n  vdd vss tn  bp_n es  esb  swboot
-xtp_n  vdd vss tp  bp_n ex  exb  swboot
+xtn_n  tn  bp_n es  esb  vdd vss swt10
+xtp_n  tp  bp_n ex  exb  vdd vss swt10
 
 * ---- DAC on the bottom plates: v = +1 (da) takes VREFP to P and VREFN to N ----------------------
 * swp4 and swn4, with the top-plate swn4, keep the integration path under 3 kohm at ss_cold

@@ -67,6 +67,7 @@ CLK (5.12 MHz, T = 195.3 ns) enters clkgen.
 | swp | a b gb vdd | PMOS switch, 2/0.13 um, for VREFP (0.8 V); on while gb is low |
 | swp4 | a b gb vdd | as swp, 8/0.13 um (int1's DAC to VREFP) |
 | swt | a b g gb vdd vss | long-channel transmission gate for ffsum's small input caps (0.3-0.8 V, 25 fF) |
+| swt10 | a b g gb vdd vss | as swt, ten times its width (int1's test levels on Cs1) |
 | tdiv | vrefp vrefn tp tn vss | always-on rppd string VREFN..VREFP, >= 100 kohm, taps at 1/4 (tn) and 3/4 (tp), each decoupled by a cap_cmim to vss, no series switch; (tp - tn)/(VREFP - VREFN) = 0.5 +- 0.2 % at every corner |
 
 The bias cell sinks each OTA's 10 uA through an NMOS cascode that holds its current for pin voltages
