@@ -145,7 +145,7 @@ Verilog-A for x86-64-v3 with openvaf-r into build/osdi; no bench loads it (desig
 
 | path | what |
 |---|---|
-| xschem/ | leaf cells: ota1, ota2, comp, clkgen, dacgate, selgate, bias, swboot, swn, swn2, swn4, swnl, swnl2, swp, swp4, swt, tdiv (schematic and symbol; each device's size with its reason beside it) |
+| xschem/ | leaf cells: ota1, ota2, comp, clkgen, dacgate, selgate, bias, swboot, swn, swn2, swn4, swnl, swnl2, swp, swp4, swt, swt10, tdiv (schematic and symbol; each device's size with its reason beside it) |
 | spice/ | hand-written levels above them: int1, int2, ffsum and the top, pelsupplymod |
 | layout/ | Magic Tcl scripts of the drawn blocks: ota1, int1 (OTA1 as its subcell), shared helpers |
 | benches/ | plain ngspice decks, one a figure group (mod_pins.inc drives the chip's pins as "Architecture and budgets", section 2, states), and the command benches of the model and the logic (Python) |

@@ -62,7 +62,9 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   gate network by the input level, drawing 20-40 fC a cycle from it. Fed from tdiv's taps (Thevenin
   about 22 kohm) this pulls both taps down 2-4 mV and moves their difference by about 0.1 % of the
   ratio. Kept (it is the circuit's own); it belongs in the self-test window, and nothing may stand in
-  series between tdiv and the switch.
+  series between tdiv and the switch. The test levels now go through transmission gates (swt10,
+  "simulation", idle devices), so the taps see Cs1's own charge and the gates' junctions only, and
+  the bootstrapped switches serve INP and INN alone.
 
 ## comp
 - The comparator's reset kick moved the floating summing node's common mode to 0.18-0.22 V at the
@@ -165,12 +167,18 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   The mean over the 200 counted cycles is the same in all three (0.750). So at ss_cold the check of
   the same bitstream and 0.1 % is met by neither setting: the reltol 1e-4 run is not exact enough to
   judge there, and we keep trtol 20 on the strength of tt and the equal means.
-- The idle devices stay: about 90 of the 386 (the test-level switches, the OTAs' reset amplifiers,
-  the test gating in selgate) do not switch in normal mode but are evaluated at every iteration. Their
-  removal needs another test multiplexer, which is an architecture change. The largest group, the
-  four test-level swboot cells (40 devices), and OTA1's reset amplifier sit inside the drawn int1, so
-  the change is left for the next drawing of int1 and OTA1, where the multiplexer and the reset path
-  can be redrawn and reviewed together. It was not tried here.
+- Idle devices, first step. About 90 of the 386 devices (the test-level switches, the OTAs' reset
+  amplifiers, the test gating in selgate) do not switch in normal mode but are evaluated at every
+  Newton iteration. The four test-level bootstrapped switches in int1 (40 devices and four 0.3 pF
+  boost caps) are now long-channel transmission gates, swt10 (NMOS 5/0.5 um, PMOS 10/0.5 um), because
+  the test levels are fixed taps at 0.425 and 0.675 V that need 0.03 FS and not the signal path's
+  0.1 % settling. The merged int1 extraction went from 107 to 75 devices. swt10's worst Ron x Cs1 is
+  3.24 ns at ss_cold (sw_ron, schematic), against 12 ns. With the whole modulator on its schematic at
+  tt (`signoff sim ... mod_test --schematic`), test_levels reads 0.01 FS at TSEL = 0 and at TSEL = 1,
+  and the loaded divider's tap difference -0.55 %. The reset amplifiers stay, because start-up within
+  20 cycles and the recovery from a charged Ci1 rely on them, and so does selgate's gating, because
+  the gates need es, ex and their complements as the bootstrapped switches did. The change was
+  reviewed as an architecture change (design review, TM-1 and TM-2).
 - PSP 103 compiled from the kit's Verilog-A by openvaf-r -O3 for x86-64-v3 (`make osdi`, which
   stops where the CPU lacks an x86-64-v3 flag or openvaf-r is missing) cannot be simulated through
   signoff. Its start-up file loads every .osdi of the kit first and the configuration's `osdi` and
