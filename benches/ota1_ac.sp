@@ -1,23 +1,26 @@
-* ota1_ac: OTA1 in the first integrator's integration phase: open-loop gain, loop gain, supply current, CMFB point, noise
+* ota1_ac: OTA1 in the first integrator, both phases: open-loop gain, loop gain, supply current, CMFB point, noise
 *
-* The OTA sits as in int1 during ph2: Cs1 = 1.1 pF per side with its bottom plate at the reference common
-* mode through the charge-transfer path's series resistance (3 kohm, the int1 switch budget at ss_cold),
-* Ci1 = 4.4 pF from each output to the opposite input, 50 fF of wiring a side. In ph2 int2's Cs2 and
-* ffsum's C1 are not on the outputs (they sample in ph1). Supplies from {vdd} through 1 ohm, 10 uA into
-* ib from a current source with 10 Mohm beside it, vcmo/vcmi/reference from 50 ohm sources, phases from
-* 5.12 MHz pulse sources with 1 ns edges through 50 ohm.
-* 1. Transient, clocked: RST (the CMFB precharge) for 2.75 cycles, then 9.25 cycles; the last cycle gives
-*    idd_ua (supply current), vctrl_v (the CMFB control node) and vocm_v (output common mode).
+* Integration phase (ph2): Cs1 = 1.1 pF per side on each virtual ground, its bottom plate at the
+* reference common mode through the charge-transfer path's series resistance (3 kohm, the int1 switch
+* budget at ss_cold), Ci1 = 4.4 pF from each output to the opposite input, 50 fF of wiring a side.
+* Sampling phase (ph1): Cs1 is off the virtual ground, so beta rises, and each output drives int2's Cs2
+* (0.275 pF, its top plate to vcmi) and ffsum's C1 (0.2 pF onto the floating summing node) through
+* their sampling switches; OTA1's switched CMFB cap sits between output and ctrl.
+* Supplies from {vdd} through 1 ohm, 10 uA into ib from a current source with 10 Mohm beside it,
+* vcmo/vcmi/reference from 50 ohm sources, phases from 5.12 MHz pulse sources with 1 ns edges through 50 ohm.
+* 1. Transient, clocked, ph1 loads off: RST (the CMFB precharge) for 2.75 cycles, then 9.25 cycles; the
+*    last cycle gives idd_ua (supply current), vctrl_v (the CMFB control node) and vocm_v.
 * 2. Phases static in ph2 (the sources' dc values), RST low; the control node is held at the transient's
 *    DC point through 10 Mohm, so that the CMFB caps still close the common-mode loop in AC.
-* 3. AC: the loop is broken at the OTA inputs by double injection (Middlebrook): a series voltage source
-*    and a shunt current source at each input, with the virtual grounds' DC from vcmi through a huge
-*    inductor; T = (Tv Ti - 1)/(Tv + Ti + 2), exact with the OTA's input capacitance in place.
-*    wrdata ota_ac.dat: A = vout_diff/vin_diff at the OTA inputs, T = differential loop gain.
-*    Common-mode loop: current injections at ctrl and at the output common mode (section 3b below);
-*    wrdata ota_cm.dat: the two-port impedances z11, z12, z21, z22 from which the post script takes the
-*    loop gain and cm_pm_deg.
-* 4. .noise (estimates): noise_white_nv_est and noise_inband_uv_est, input-referred (section 4 below).
+* 3. AC in ph2, then again with the phases and loads of ph1 (3c): the loop is broken at the OTA inputs by
+*    double injection (Middlebrook), a series voltage source and a shunt current source at each input,
+*    with the virtual grounds' DC from vcmi through a huge inductor; T = (Tv Ti - 1)/(Tv + Ti + 2), exact
+*    with the OTA's input capacitance in place. A = vout_diff/vin_diff at the OTA inputs.
+*    wrdata ota_ac.dat (ph2: A, T) and ota_ac_ph1.dat (ph1: A, T); the post script takes the lower
+*    margin of the two. Common-mode loop in ph2: current injections at ctrl and at the output common
+*    mode (section 3b); wrdata ota_cm.dat, the two-port impedances z11, z12, z21, z22 from which the
+*    post script takes the loop gain and cm_pm_deg.
+* 4. .noise (estimates) in ph2: noise_white_nv_est and noise_inband_uv_est, input-referred (section 4 below).
 
 * ---- supplies and bench sources ----
 Vsup vdds 0 {vdd}
@@ -79,6 +82,36 @@ Icmp 0 outp dc 0 ac 0
 Icmn 0 outn dc 0 ac 0
 
 xota vdd 0 gp gn outp outn vcmo ib ph1 ph1b ph2 ph2b rst rstb ota1
+
+* ---- sampling-phase loads on x1, switched in for section 3c ----
+* Kit NMOS with the sizes of int2's and ffsum's switch cells (swnl2, swn, swnl), gated by ld, which is
+* low until the ph1 runs. The summing node's other caps (Cu and C2, 11 units) sit on low-impedance
+* sources; 30 fF stands for its wiring and the comparator's input.
+Vld lds 0 dc 0
+Rld lds ld 50 noisy=0
+XMsap outp ld bs2p 0 sg13_lv_nmos w=2u l=0.5u ng=2 m=1
+XMsan outn ld bs2n 0 sg13_lv_nmos w=2u l=0.5u ng=2 m=1
+XCs2p ts2p bs2p cap_cmim w=9.52u l=9.52u m=2
+XCs2n ts2n bs2n cap_cmim w=9.52u l=9.52u m=2
+XMs2p ts2p ld vcmi 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMs2n ts2n ld vcmi 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMf1p outp ld f1p 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1
+XMf1n outn ld f1n 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1
+XC1p sump f1p cap_cmim w=4.03u l=4.03u m=8
+XC1n sumn f1n cap_cmim w=4.03u l=4.03u m=8
+XCup sump 0 cap_cmim w=4.03u l=4.03u m=11
+XCun sumn 0 cap_cmim w=4.03u l=4.03u m=11
+Csump sump 0 30f
+Csumn sumn 0 30f
+* DC paths for the nodes that float while ld is low
+Rbs2p bs2p vcmo 1e12 noisy=0
+Rbs2n bs2n vcmo 1e12 noisy=0
+Rts2p ts2p vcmi 1e12 noisy=0
+Rts2n ts2n vcmi 1e12 noisy=0
+Rf1p f1p vcmo 1e12 noisy=0
+Rf1n f1n vcmo 1e12 noisy=0
+Rsump sump vcmi 1e12 noisy=0
+Rsumn sumn vcmi 1e12 noisy=0
 
 .control
 * ---- 1. transient ----
@@ -166,6 +199,39 @@ let z22 = (v(outp) + v(outn))/2
 wrdata ota_cm.dat z11 z12 z21 z22
 alter icmp acmag = 0
 alter icmn acmag = 0
+* ---- 3c. AC in the sampling phase: the phases' dc values to ph1, the loads on x1 switched in, and Cs1
+* off the virtual ground (its bottom plate's path opened, so that it carries no current); voltage, then
+* current injection as above ----
+alter vph1 dc = @vsup[dc]
+alter vph1b dc = 0
+alter vph2 dc = 0
+alter vph2b dc = @vsup[dc]
+alter vld dc = @vsup[dc]
+alter rbp = 1e15
+alter rbn = 1e15
+alter vzp acmag = 0.5
+alter vzn acmag = 0.5
+ac dec 20 1k 10g
+alter vzp acmag = 0
+alter vzn acmag = 0
+alter izp acmag = 0.5
+alter izn acmag = 0.5
+ac dec 20 1k 10g
+let vx = ac5.v(gp) - ac5.v(gn)
+let tv = -(ac5.v(fbp) - ac5.v(fbn))/vx
+let r = i(vzp) - i(vzn)
+let ti = r/(1 - r)
+let T = (tv*ti - 1)/(tv + ti + 2)
+let A = (ac5.v(outp) - ac5.v(outn))/vx
+wrdata ota_ac_ph1.dat A T
+* back to ph2 for .noise
+alter vph1 dc = 0
+alter vph1b dc = @vsup[dc]
+alter vph2 dc = @vsup[dc]
+alter vph2b dc = 0
+alter vld dc = 0
+alter rbp = 3k
+alter rbn = 3k
 * ---- 4. .noise (estimates): the OTA's input-referred voltage noise, to a series source at inp, with the
 * virtual grounds tied to vcmi for AC (the inductors set to 1 pH), so that the pair's gate-leakage shot
 * noise, a current that the integrator takes in as charge, is not read as OTA voltage noise.

@@ -5,6 +5,7 @@ namespace eval lay {
     variable lanes {}      ;# lane y by channel and net
     variable trunks {}     ;# {x ybottom} by net
     variable extensions {} ;# lane ends past the pins, by channel and net
+    variable heads {}      ;# resistor heads by name
     variable wire 0.3      ;# metal3 and metal4 wire width
 }
 
@@ -304,17 +305,18 @@ proc lay::gds_marker {path cell layer datatype boxes} {
 # ---- PLACED DEVICES ----
 
 # A single finger gets no lower gate contact, whose Metal1 alone would be under the minimum area.
-proc lay::mos_cell {kind w l nf} {
+# With rows 1 a wide device also keeps only the upper one, which halves the gate's field poly.
+proc lay::mos_cell {kind w l nf {rows 2}} {
     return [lay::device $kind w $w l $l nf $nf guard 0 gate_ring 0 conn_gates 1 \
-                viasrc 0 viadrn 0 viagate 0 topc 1 botc [expr {$nf > 1}] doports 0]
+                viasrc 0 viadrn 0 viagate 0 topc 1 botc [expr {$nf > 1 && $rows > 1}] doports 0]
 }
 
 # A MOS of the kit, its source/drain stripes alternating between nets a (even stripes, counted from
 # the left) and b (odd), gate on g; or a dummy with every terminal on one net (nets {all NET}).
 # Single-finger devices bring a and b out sideways on metal1; wider ones strap them on metal2.
 # A mirrored device takes its taps in mirror image, to keep the two halves alike.
-proc lay::mos {name kind w l nf x y nets channel {mirror 0}} {
-    set cell [lay::mos_cell $kind $w $l $nf]
+proc lay::mos {name kind w l nf x y nets channel {mirror 0} {rows 2}} {
+    set cell [lay::mos_cell $kind $w $l $nf $rows]
     lay::place $cell $name $x $y
     set stripes {}
     foreach s [lay::stripes $cell] {
@@ -387,8 +389,9 @@ proc lay::mos {name kind w l nf x y nets channel {mirror 0}} {
 }
 
 # A p+ poly resistor with its two heads on nets top and bottom. The bottom head is tapped 0.8 um
-# to the side, so that its riser clears the top head. Returns the EXTBlock box it needs.
-proc lay::rppd {name w l x y top bottom channel} {
+# to the side, so that its riser clears the top head. A net in local gets no pin (the caller wires
+# it); lay::heads keeps each resistor's {x ytop ybottom}. Returns the EXTBlock box it needs.
+proc lay::rppd {name w l x y top bottom channel {local {}}} {
     set cell [lay::device rppd w $w l $l bar 0 guard 0 doports 0]
     lay::place $cell $name $x $y
     set heads [lsort -real -index 1 [dict get [lay::parse $cell] polycont]]
@@ -398,8 +401,9 @@ proc lay::rppd {name w l x y top bottom channel} {
     set ty [expr {$y + ($b + $d) / 2.0}]
     lay::rect m2 [expr {$x - 0.2}] [expr {$ty - 0.2}] [expr {$x + 0.2}] [expr {$ty + 0.2}]
     lay::rect m2 [expr {$x - 0.2}] [expr {$by - 0.2}] [expr {$x + 1.0}] [expr {$by + 0.2}]
-    lay::pin $top $channel $x $ty
-    lay::pin $bottom $channel [expr {$x + 0.8}] $by
+    if {$top ni $local} {lay::pin $top $channel $x $ty}
+    if {$bottom ni $local} {lay::pin $bottom $channel [expr {$x + 0.8}] $by}
+    dict set lay::heads $name [list $x $ty $by]
     set poly [dict get [lay::parse $cell] poly]
     set y1 1e9; set y2 -1e9; set x1 1e9; set x2 -1e9
     foreach r $poly {
@@ -410,16 +414,17 @@ proc lay::rppd {name w l x y top bottom channel} {
     return [list [expr {$x + $x1 - 0.18}] [expr {$y + $y1 - 0.18}] [expr {$x + $x2 + 0.18}] [expr {$y + $y2 + 0.18}]]
 }
 
-# A MIM capacitor of side w centred at (x, y). Both plates come out above it: the top plate on a
-# TopMetal1 tab and TopVia1, the bottom plate on a Metal5 tab, each down to a Metal4 pad at height
-# ypin. The top plate's tab is on the left unless mirrored.
-proc lay::mim {name w x y ypin top bottom channel {mirror 0}} {
-    set cell [lay::device cap_cmim w $w l $w doports 0]
+# A MIM capacitor of width w and height l (square unless given) centred at (x, y). Both plates come
+# out above it: the top plate on a TopMetal1 tab and TopVia1, the bottom plate on a Metal5 tab, each
+# down to a Metal4 pad at height ypin. The top plate's tab is on the left unless mirrored.
+proc lay::mim {name w x y ypin top bottom channel {mirror 0} {l ""}} {
+    if {$l eq ""} {set l $w}
+    set cell [lay::device cap_cmim w $w l $l doports 0]
     lay::place $cell $name $x $y
     set s [expr {$mirror ? 1.0 : -1.0}]
     set tx [expr {$x + $s * $w / 4.0}]
     set bx [expr {$x - $s * $w / 4.0}]
-    set plate [expr {$y + $w / 2.0 + 0.6}]
+    set plate [expr {$y + $l / 2.0 + 0.6}]
     lay::rect m6 [expr {$tx - 1.0}] $y [expr {$tx + 1.0}] [expr {$ypin + 1.0}]
     lay::square m5 $tx $ypin 0.6
     lay::square via5 $tx $ypin 0.5

@@ -47,8 +47,9 @@ set rows {
         {Md   sg13_lv_nmos 6.25 5 1 {a vss b vb3 g vb3} 1}
     }
     4 ptap vss {
-        {Rzp  rppd 0.5 4.5 {top n1p bottom zp} 0}
-        {M2p  sg13_lv_nmos 4 1 8     {a vss b outp g n1p} 0}
+        {Rz1p rppd 0.5 4.5 {top n1p bottom zmp} 0}
+        {Rz2p rppd 0.5 4.5 {top zp bottom zmp} 0}
+        {M2p  sg13_lv_nmos 4 1.35 6  {a vss b outp g n1p} 0}
         {Sa1p sg13_lv_nmos 0.3 0.3 1 {a outp b sap g ph1} 0}
         {Sa2p sg13_lv_nmos 0.3 0.3 1 {a vcmo b sap g ph2} 0}
         {Sb1pn sg13_lv_nmos 0.5 0.5 1 {a ctrl b sbp g ph1} 0}
@@ -63,8 +64,9 @@ set rows {
         {Sb1nn sg13_lv_nmos 0.5 0.5 1 {a sbn b ctrl g ph1} 1}
         {Sa2n sg13_lv_nmos 0.3 0.3 1 {a san b vcmo g ph2} 1}
         {Sa1n sg13_lv_nmos 0.3 0.3 1 {a san b outn g ph1} 1}
-        {M2n  sg13_lv_nmos 4 1 8     {a vss b outn g n1n} 1}
-        {Rzn  rppd 0.5 4.5 {top n1n bottom zn} 1}
+        {M2n  sg13_lv_nmos 4 1.35 6  {a vss b outn g n1n} 1}
+        {Rz2n rppd 0.5 4.5 {top zn bottom zmn} 1}
+        {Rz1n rppd 0.5 4.5 {top n1n bottom zmn} 1}
     }
     5 ntap vdd {
         {Sb2pp sg13_lv_pmos 1 0.13 1 {a ib b sbp g ph2b} 0}
@@ -77,28 +79,37 @@ set rows {
     }
 }
 
-# Caps from the axis outwards, the p side's: name, side, top plate, bottom plate
+# Caps from the axis outwards, the p side's: name, width, height, top plate, bottom plate. All
+# stand 27 um tall, so that the Miller cap's two plates fit the block's width.
 set caps {
-    {Csp 9  sap  sbp}
-    {Cmp 14 outp ctrl}
-    {Ccp 27 zp   outp}
+    {Csp  3    27 sap sbp}
+    {Cmp  7.25 27 outp ctrl}
+    {Cc1p 18.9 27 zp outp}
+    {Cc2p 18.9 27 zp outp}
 }
+
+# Nets wired inside their row: each joins the lower heads of Rz's two halves.
+set local {zmp zmn}
+
+# The input pair keeps one gate contact row: its field poly over the tail's well is most of the
+# virtual grounds' wiring capacitance. Empty lanes keep the input lanes off tail and off each other.
+set gate_rows {2 1}
 
 set channels {
     1 {{outp outn} vdd ctrl ib tail {vb3a vb3}}
-    2 {n1p n1n tail inp inn}
+    2 {n1p n1n tail {} inp {} inn}
     3 {n1p n1n vss vb3a vb3}
     4 {{n1p n1n} {zp zn} {outp outn} {sap san} {sbp sbn} vss vcmo ctrl ib ph1 ph2 xd xe es rst}
     5 {{sbp sbn} ib ctrl ph1b ph2b xd xe rstb vdd}
     6 {{zp zn} {outp outn} ctrl {sap san} {sbp sbn}}
 }
 
-proc cell_of {spec} {
+proc cell_of {spec contacts} {
     lassign $spec name kind w l nf
     if {$kind eq "rppd"} {
         return [lay::device rppd w $w l $l bar 0 guard 0 doports 0]
     }
-    return [lay::mos_cell $kind $w $l $nf]
+    return [lay::mos_cell $kind $w $l $nf $contacts]
 }
 
 # ---- PLACEMENT ----
@@ -109,11 +120,12 @@ set halfwidth 0.0
 foreach {row tap bulk specs} $rows {
     set y [lay::lanes $row $y $pitch [dict get $channels $row]]
     set ringtop [expr {$y - $pitch}]
+    set contacts [expr {[dict exists $gate_rows $row] ? [dict get $gate_rows $row] : 2}]
 
     set total [expr {-$gap}]
     set top -1e9; set bottom 1e9
     foreach spec $specs {
-        lassign [lay::bbox [cell_of $spec]] x1 y1 x2 y2
+        lassign [lay::bbox [cell_of $spec $contacts]] x1 y1 x2 y2
         set total [expr {$total + $x2 - $x1 + $gap}]
         set top [expr {max($top, $y2)}]
         set bottom [expr {min($bottom, $y1)}]
@@ -122,13 +134,13 @@ foreach {row tap bulk specs} $rows {
     set x [expr {-$total / 2.0}]
     foreach spec $specs {
         lassign $spec name kind w l nf nets mirror
-        lassign [lay::bbox [cell_of $spec]] x1 y1 x2 y2
+        lassign [lay::bbox [cell_of $spec $contacts]] x1 y1 x2 y2
         set origin [expr {$x - $x1}]
         if {$kind eq "rppd"} {
             lassign $spec name kind w l nets mirror
-            lappend extblock [lay::rppd $name $w $l $origin $yc [dict get $nets top] [dict get $nets bottom] $row]
+            lappend extblock [lay::rppd $name $w $l $origin $yc [dict get $nets top] [dict get $nets bottom] $row $local]
         } else {
-            lay::mos $name $kind $w $l $nf $origin $yc $nets $row $mirror
+            lay::mos $name $kind $w $l $nf $origin $yc $nets $row $mirror $contacts
         }
         set x [expr {$x + $x2 - $x1 + $gap}]
     }
@@ -142,24 +154,37 @@ foreach {row tap bulk specs} $rows {
     set y [expr {$ringbottom - 1.0}]
 }
 
+# Rz's halves: the lower heads of each pair on one Metal2 strap
+foreach net $local {
+    set xs {}
+    dict for {name head} $lay::heads {
+        lassign $head hx hy by
+        if {[regexp {^Rz} $name] && [string index $name end] eq [string index $net end]} {
+            lappend xs $hx
+            set ybottom $by
+        }
+    }
+    lay::hwire m2 $ybottom [tcl::mathfunc::min {*}$xs] [expr {[tcl::mathfunc::max {*}$xs] + 1.0}] 0.4
+}
+
 # Capacitor row: plates' upper edges aligned, so that every tab ends at one height.
 set y [lay::lanes 6 $y $pitch [dict get $channels 6]]
 set ypin [expr {$y - $pitch - 0.6}]
-set platetop [expr {$ypin - 2.5}]
+set platetop [expr {$ypin - 1.6}]
 set x 1.5
 set lowest 0.0
 foreach cap $caps {
-    lassign $cap name w top bottom
+    lassign $cap name w l top bottom
     set half [expr {$w / 2.0 + 0.6}]
     set xc [expr {$x + $half}]
-    set yc [expr {$platetop - $half}]
-    lay::mim $name $w -$xc $yc $ypin $top $bottom 6 0
+    set yc [expr {$platetop - $l / 2.0 - 0.6}]
+    lay::mim $name $w -$xc $yc $ypin $top $bottom 6 0 $l
     regsub {p$} $name n mirrored
     regsub {p$} $top n ntop
     regsub {p$} $bottom n nbottom
-    lay::mim $mirrored $w $xc $yc $ypin $ntop $nbottom 6 1
-    set x [expr {$xc + $half + 3.0}]
-    set lowest [expr {min($lowest, $yc - $half)}]
+    lay::mim $mirrored $w $xc $yc $ypin $ntop $nbottom 6 1 $l
+    set x [expr {$xc + $half + 2.0}]
+    set lowest [expr {min($lowest, $yc - $l / 2.0 - 0.6)}]
 }
 set halfwidth [expr {max($halfwidth, $x)}]
 

@@ -39,8 +39,8 @@ def _vdd_of(data):
 
 # ---- block benches ------------------------------------------------------------------------------
 
-def _open_loop(d):
-    data = core.read_wrdata(d / "ota_ac.dat")
+def _open_loop(d, name="ota_ac.dat"):
+    data = core.read_wrdata(d / name)
     f = core.column(data, "frequency")
     A = core.column(data, "A")
     T = core.column(data, "T")
@@ -61,6 +61,10 @@ def ota_ac(d):
     f, A, T = _open_loop(d)
     say("gain_db", core.dc_gain_db(A))
     ota_loop(d)
+    _cm_loop(d)
+
+
+def _cm_loop(d):
     cm = core.read_wrdata(d / "ota_cm.dat")
     z = [core.column(cm, n) for n in ("z11", "z12", "z21", "z22")]
     if not all(np.iscomplexobj(v) for v in z):
@@ -70,6 +74,31 @@ def ota_ac(d):
     say("cm_pm_deg", pm_cm)
     say("cm_fc_mhz", fc_cm / 1e6)
     say("cm_gain_db", 20 * np.log10(abs(T_cm[0])))
+
+
+def ota1_loop(d):
+    """OTA1's differential loop in both phases of the first integrator: pm_deg is the lower margin of
+    the two, pm_phase the phase that sets it (1: sampling, 2: integration). The gain, fu_mhz and
+    beta_fu_mhz are the integration phase's, where the model closes OTA1's loop."""
+    f, A, T = _open_loop(d)
+    f1, _, T1 = _open_loop(d, "ota_ac_ph1.dat")
+    pm2, fc2 = core.phase_margin(f, T)
+    pm1, fc1 = core.phase_margin(f1, T1)
+    pm, phase = core.lowest_of({1: pm1, 2: pm2})
+    say("gain_db", core.dc_gain_db(A))
+    say("pm_deg", pm)
+    say("pm_phase", phase, "{:d}")
+    say("pm_ph1_deg", pm1)
+    say("pm_ph2_deg", pm2)
+    say("fu_mhz", core.unity_freq(f, A) / 1e6)
+    say("beta_fu_mhz", fc2 / 1e6)
+    say("beta_fu_ph1_mhz", fc1 / 1e6)
+
+
+def ota1_ac(d):
+    """ota1_loop, and the common-mode loop in the integration phase."""
+    ota1_loop(d)
+    _cm_loop(d)
 
 
 def comp_res(d):
@@ -257,7 +286,7 @@ def mod_test(d):
                                                 samples))
 
 
-BENCHES = {f.__name__: f for f in (ota_ac, ota_loop, comp_res, int1_settle, mod_dc,
+BENCHES = {f.__name__: f for f in (ota_ac, ota1_ac, ota1_loop, ota_loop, comp_res, int1_settle, mod_dc,
                                    mod_startup, mod_recover, mod_agree, mod_test)}
 
 

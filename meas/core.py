@@ -445,6 +445,18 @@ def first_inside_from(x, bound):
     return k
 
 
+def lowest_of(figures):
+    """The lowest of {label: value} and its label (the phase whose margin binds). Every value must be
+    finite, so that a failed run never reads as the other's figure."""
+    if not figures:
+        raise MeasureError("no figures to choose from")
+    for label, value in figures.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"figure {label} is not finite")
+    label = min(figures, key=lambda k: figures[k])
+    return float(figures[label]), label
+
+
 def worst_from(values, ref):
     """The value farthest from ref (signed), so that a row with a lower and an upper bound sees it."""
     v = np.asarray(values, float)

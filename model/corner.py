@@ -14,7 +14,7 @@ T_WINDOW = 90e-9               # integration phase open to the end of the transf
 
 def ota1():
     folder, echoed = blocks.simulate("ota1_ac", "benches/ota1_ac.sp")
-    return {**echoed, **blocks.post(posts.ota_ac, folder)}
+    return {**echoed, **blocks.post(posts.ota1_loop, folder)}
 
 
 def ota1_sample():

@@ -272,6 +272,20 @@ class AC(unittest.TestCase):
             core.phase_margin(f[:100], T[:100])  # never crosses unity in range
 
 
+class Lowest(unittest.TestCase):
+    def test_lowest_in_both_orders(self):
+        self.assertEqual(core.lowest_of({1: 52.0, 2: 61.5}), (52.0, 1))
+        self.assertEqual(core.lowest_of({1: 61.5, 2: 52.0}), (52.0, 2))
+        self.assertEqual(core.lowest_of({2: 52.0, 1: 61.5}), (52.0, 2))
+
+    def test_missing_or_not_finite_fails(self):
+        with self.assertRaises(MeasureError):
+            core.lowest_of({})
+        for bad in (float("nan"), float("inf"), float("-inf")):
+            with self.assertRaises(MeasureError):
+                core.lowest_of({1: bad, 2: 60.0})
+
+
 def cm_two_port(f, gm=1e-3, cm=0.3e-12, cg=1e-12, go=10e-6, cl=2e-12, p2=2 * np.pi * 200e6):
     """Two-port impedances (z11, z12, z21, z22) of a common-mode loop: ctrl (port 1) with Cg to ground
     and Cm to the output (port 2); the output has Go and CL to ground and draws gm v(ctrl) with a second
@@ -480,7 +494,8 @@ class PostScripts(unittest.TestCase):
     def test_missing_input_fails(self):
         with tempfile.TemporaryDirectory() as tmp:
             env = dict(os.environ, SIGNOFF_DIR=tmp, SIGNOFF_VDD="1.2")
-            for bench in ("ota_ac", "ota_loop", "comp_res", "int1_settle", "mod_dc", "mod_agree", "mod_test"):
+            for bench in ("ota_ac", "ota1_ac", "ota1_loop", "ota_loop", "comp_res", "int1_settle", "mod_dc",
+                          "mod_agree", "mod_test"):
                 r = subprocess.run([sys.executable, "-m", "meas", bench], cwd=ROOT, env=env,
                                    capture_output=True, text=True)
                 self.assertEqual(r.returncode, 1, bench)
@@ -639,6 +654,115 @@ class PostScripts(unittest.TestCase):
             pm_ref, fc_ref = core.phase_margin(fc, T_cm)
             self.assertAlmostEqual(float(figs["cm_pm_deg"]), pm_ref, delta=0.05)
             self.assertAlmostEqual(float(figs["cm_fc_mhz"]), fc_ref / 1e6, delta=0.01 * fc_ref / 1e6)
+
+
+def two_pole(f, a0=2000.0, p1=20e3, p2=100e6):
+    s = 2j * np.pi * np.asarray(f, float)
+    return a0 / ((1 + s / (2 * np.pi * p1)) * (1 + s / (2 * np.pi * p2)))
+
+
+def loop_figures(beta, a0=2000.0, p1=20e3, p2=100e6):
+    """Crossover (Hz) and phase margin of beta times two_pole, on a fine grid."""
+    fine = np.logspace(6, 9, 300001)
+    t = beta * two_pole(fine, a0, p1, p2)
+    k = np.argmin(abs(abs(t) - 1))
+    return fine[k], 180 + np.degrees(np.angle(t[k]))
+
+
+class OTA1Posts(unittest.TestCase):
+    """ota1_loop and ota1_ac read both phases' loops; ota_ac (OTA2) reads the integration phase only."""
+
+    def write_loop(self, folder, name, A, T, f, garble=False):
+        with open(Path(folder) / name, "w") as fh:
+            fh.write(" frequency A A T T\n")
+            for k in range(f.size):
+                fh.write(f" {f[k]:.10e} {A[k].real:.10e} {A[k].imag:.10e} {T[k].real:.10e} {T[k].imag:.10e}\n")
+            if garble:
+                fh.write(" 1e11 0 0 x 0\n")
+
+    def write_cm(self, folder):
+        fc = np.logspace(3, 10, 701)
+        z, _ = cm_two_port(fc)
+        with open(Path(folder) / "ota_cm.dat", "w") as fh:
+            fh.write(" frequency" + "".join(f" {n} {n}" for n in ("z11", "z12", "z21", "z22")) + "\n")
+            for k in range(fc.size):
+                fh.write(f" {fc[k]:.10e}" + "".join(f" {v[k].real:.10e} {v[k].imag:.10e}" for v in z) + "\n")
+
+    def post(self, bench, folder):
+        r = subprocess.run([sys.executable, "-m", "meas", bench], cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=folder),
+                           capture_output=True, text=True)
+        return r.returncode, {k: float(v) for k, v in (ln.split(" = ") for ln in r.stdout.splitlines())}
+
+    def test_lower_margin_in_both_orders(self):
+        f = np.logspace(3, 10, 1401)
+        A2 = two_pole(f)
+        A1 = two_pole(f, a0=1500.0, p2=80e6)
+        for beta2, beta1 in ((0.5, 1.0), (1.0, 0.5)):
+            with tempfile.TemporaryDirectory() as tmp:
+                self.write_loop(tmp, "ota_ac.dat", A2, beta2 * A2, f)
+                self.write_loop(tmp, "ota_ac_ph1.dat", A1, beta1 * A1, f)
+                code, figs = self.post("ota1_loop", tmp)
+                self.assertEqual(code, 0)
+                fc2, pm2 = loop_figures(beta2)
+                fc1, pm1 = loop_figures(beta1, a0=1500.0, p2=80e6)
+                self.assertAlmostEqual(figs["pm_ph2_deg"], pm2, delta=0.2)
+                self.assertAlmostEqual(figs["pm_ph1_deg"], pm1, delta=0.2)
+                self.assertAlmostEqual(figs["pm_deg"], min(pm1, pm2), delta=0.2)
+                self.assertEqual(figs["pm_phase"], 1 if pm1 < pm2 else 2)
+                # gain and beta fu are the integration phase's
+                self.assertAlmostEqual(figs["gain_db"], 20 * np.log10(2000.0), delta=0.05)
+                self.assertAlmostEqual(figs["beta_fu_mhz"], fc2 / 1e6, delta=0.01 * fc2 / 1e6)
+                self.assertAlmostEqual(figs["beta_fu_ph1_mhz"], fc1 / 1e6, delta=0.01 * fc1 / 1e6)
+                self.assertNotIn("cm_pm_deg", figs)
+
+    def test_ota1_ac_adds_the_common_mode_loop(self):
+        f = np.logspace(3, 10, 1401)
+        A = two_pole(f)
+        with tempfile.TemporaryDirectory() as tmp:
+            self.write_loop(tmp, "ota_ac.dat", A, 0.7 * A, f)
+            self.write_loop(tmp, "ota_ac_ph1.dat", A, 0.8 * A, f)
+            self.assertEqual(self.post("ota1_ac", tmp)[0], 1)   # ota_cm.dat is missing
+            self.write_cm(tmp)
+            code, figs = self.post("ota1_ac", tmp)
+            self.assertEqual(code, 0)
+            fc = np.logspace(3, 10, 701)
+            pm_ref, _ = core.phase_margin(fc, cm_two_port(fc)[1])
+            self.assertAlmostEqual(figs["cm_pm_deg"], pm_ref, delta=0.05)
+            self.assertEqual(figs["pm_phase"], 1)
+
+    def test_missing_or_garbled_phase_fails(self):
+        f = np.logspace(3, 10, 701)
+        A = two_pole(f)
+        with tempfile.TemporaryDirectory() as tmp:
+            self.write_loop(tmp, "ota_ac.dat", A, 0.7 * A, f)
+            self.write_cm(tmp)
+            for bench in ("ota1_loop", "ota1_ac"):
+                code, figs = self.post(bench, tmp)
+                self.assertEqual(code, 1)
+                self.assertEqual(figs, {})
+            self.write_loop(tmp, "ota_ac_ph1.dat", A, 0.8 * A, f, garble=True)
+            self.assertEqual(self.post("ota1_loop", tmp)[0], 1)
+            self.write_loop(tmp, "ota_ac_ph1.dat", A, -0.8 * A, f)   # a loop of the wrong sign
+            self.assertEqual(self.post("ota1_loop", tmp)[0], 1)
+            self.write_loop(tmp, "ota_ac_ph1.dat", A[:300], 0.8 * A[:300], f[:300])   # never crosses unity
+            self.assertEqual(self.post("ota1_loop", tmp)[0], 1)
+
+    def test_ota2_reads_the_integration_phase_only(self):
+        f = np.logspace(3, 10, 1401)
+        A = two_pole(f)
+        with tempfile.TemporaryDirectory() as tmp:
+            self.write_loop(tmp, "ota_ac.dat", A, 0.7 * A, f)
+            self.write_cm(tmp)
+            code, before = self.post("ota_ac", tmp)
+            self.assertEqual(code, 0)
+            fc2, pm2 = loop_figures(0.7)
+            self.assertAlmostEqual(before["pm_deg"], pm2, delta=0.2)
+            # a sampling-phase file beside it, with a lower margin, changes nothing
+            self.write_loop(tmp, "ota_ac_ph1.dat", A, 1.0 * A, f)
+            code, after = self.post("ota_ac", tmp)
+            self.assertEqual(code, 0)
+            self.assertEqual(after, before)
+            self.assertNotIn("pm_phase", after)
 
 
 if __name__ == "__main__":

@@ -6,9 +6,9 @@ S {}
 E {}
 T {ota1: fully differential two-stage Miller OTA, PMOS input at vcmi = 0.25 V, SC CMFB to vcmo} -400 -700 0 0 0.4 0.4 {}
 T {First stage: PMOS pair M1 (tail M0, mirrored from the ib diode Mbp), NMOS loads M3 (fixed, from Mpa/Mda) and M3b (from the replica M5r/Md of the CMFB-controlled output source).} -400 -660 0 0 0.25 0.25 {}
-T {Second stage: NMOS M2, PMOS source M5 at ctrl; Miller Cc with rppd Rz. CMFB: Cm (continuous) and Cs (switched: vcmo/v(ib) in ph2, output/ctrl in ph1) on ctrl.} -400 -635 0 0 0.25 0.25 {}
+T {Second stage: NMOS M2, PMOS source M5 at ctrl; Miller Cc (Cc1, Cc2) with rppd Rz (Rz1, Rz2). CMFB: Cm (continuous) and Cs (switched: vcmo/v(ib) in ph2, output/ctrl in ph1) on ctrl.} -400 -635 0 0 0.25 0.25 {}
 T {rst: the reset amplifier (Ms, Mr, Mpd, Mpm) holds the output common mode at vcmo through ctrl, so the CMFB caps carry their working charge at release.} -400 -610 0 0 0.25 0.25 {}
-T {Bench ota1_ac (schematic, four corners): A0 59.3-62.7 dB, PM 61-71 deg, fu 37 MHz at ss_hot, 133-150 uA; white input noise 7.7-11.7 nV/rtHz (.noise estimate).} -400 -585 0 0 0.25 0.25 {}
+T {Bench ota1_ac (extracted, signoff run signoff/ota1.toml, six corners): A0 57.2-62.9 dB, PM 61.6-72.9 deg in the sampling phase and 73.6-83.9 deg in the integration phase, beta fu 31 MHz at ss_hot (integration phase), 132-155 uA; white input noise 7.8-11.9 nV/rtHz (.noise estimate).} -400 -585 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=inp}
@@ -95,13 +95,13 @@ C {devices/lab_pin.sym} 2080 140 0 0 {name=l46 lab=ctrl}
 C {devices/lab_pin.sym} 2120 170 0 0 {name=l47 lab=vb3}
 C {devices/lab_pin.sym} 2120 140 0 0 {name=l48 lab=vdd}
 T {W/L = 12/0.5, 3 fingers: replica of M5 (3/18), 6 uA into Md at ctrl = v(ib): 18 + 6 uA = half the tail} 2190 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=M2p l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=M2p l=1.35u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l49 lab=outp}
 C {devices/lab_pin.sym} -20 360 0 0 {name=l50 lab=n1p}
 C {devices/lab_pin.sym} 20 390 0 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 20 360 0 0 {name=l52 lab=vss}
-T {W/L = 32/1, 8 fingers: second stage 36 uA, gm 0.5 mS at ss_hot for the output pole; Vgs 0.29-0.37 V sets n1 above the loads Vdsat} 90 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 360 0 0 {name=M2n l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W/L = 24/1.35, 6 fingers: the gate area of the former 32/1 (32.4 um2), so n1's load and Cc need not grow, at 0.56 of its W/L: Vgs 0.25-0.38 V lifts n1 by 33 mV, which keeps the loads M3 saturated at ff, 110 C (17 mV over Vdsat, where 32/1 left them 16 mV under it and the gain at 52.7 dB), and the longer L lowers gds by a quarter; second stage 36 uA, gm 0.40 mS at ss_hot} 90 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 360 0 0 {name=M2n l=1.35u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 330 0 0 {name=l53 lab=outn}
 C {devices/lab_pin.sym} 680 360 0 0 {name=l54 lab=n1n}
 C {devices/lab_pin.sym} 720 390 0 0 {name=l55 lab=vss}
@@ -119,35 +119,51 @@ C {devices/lab_pin.sym} 2080 360 0 0 {name=l62 lab=ctrl}
 C {devices/lab_pin.sym} 2120 390 0 0 {name=l63 lab=outn}
 C {devices/lab_pin.sym} 2120 360 0 0 {name=l64 lab=vdd}
 T {matched to M5p} 2190 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 580 0 0 {name=Rzp model=rppd w=0.5e-6 l=4.5e-6 m=1 b=0 body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 580 0 0 {name=Rz1p model=rppd w=0.5e-6 l=4.5e-6 m=1 b=0 body=vss spiceprefix=X}
 C {devices/lab_pin.sym} 0 550 0 0 {name=l65 lab=n1p}
-C {devices/lab_pin.sym} 0 610 0 0 {name=l66 lab=zp}
-T {rppd 0.5 x 4.5 um, 2.4 kohm: puts the Miller zero in the left half plane; PM 61-71 deg over corners} 90 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 580 0 0 {name=Rzn model=rppd w=0.5e-6 l=4.5e-6 m=1 b=0 body=vss spiceprefix=X}
+C {devices/lab_pin.sym} 0 610 0 0 {name=l66 lab=zmp}
+T {rppd 0.5 x 4.5 um, two in series (Rz1p, Rz2p), 4.85 kohm: the Miller zero near the output pole, about (1 + CL/Cc)/gm2, which holds the sampling phase's margin (beta 0.81 with int2's and ffsum's load on x1); two units keep row 4 as low as before} 90 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 580 0 0 {name=Rz1n model=rppd w=0.5e-6 l=4.5e-6 m=1 b=0 body=vss spiceprefix=X}
 C {devices/lab_pin.sym} 700 550 0 0 {name=l67 lab=n1n}
-C {devices/lab_pin.sym} 700 610 0 0 {name=l68 lab=zn}
-T {matched to Rzp} 790 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 580 0 0 {name=Ccp model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 610 0 0 {name=l68 lab=zmn}
+T {matched to Rz1p} 790 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4200 580 0 0 {name=Rz2p model=rppd w=0.5e-6 l=4.5e-6 m=1 b=0 body=vss spiceprefix=X}
+C {devices/lab_pin.sym} 4200 550 0 0 {name=l169 lab=zp}
+C {devices/lab_pin.sym} 4200 610 0 0 {name=l170 lab=zmp}
+T {second half of Rz, in series with Rz1p} 4290 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4900 580 0 0 {name=Rz2n model=rppd w=0.5e-6 l=4.5e-6 m=1 b=0 body=vss spiceprefix=X}
+C {devices/lab_pin.sym} 4900 550 0 0 {name=l171 lab=zn}
+C {devices/lab_pin.sym} 4900 610 0 0 {name=l172 lab=zmn}
+T {matched to Rz2p} 4990 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 580 0 0 {name=Cc1p model=cap_cmim w=18.9e-6 l=27e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 550 0 0 {name=l69 lab=zp}
 C {devices/lab_pin.sym} 1400 610 0 0 {name=l70 lab=outp}
-T {cap_cmim 27 x 27 um, 1.10 pF: Miller cap, fu = gm1/(2 pi Cc) = 37 MHz at ss_hot with int1 loads} 1490 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 580 0 0 {name=Ccn model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
+T {cap_cmim 18.9 x 27 um, 0.77 pF, with Cc2p 1.54 pF in all (a plate is 30 um at most, and the cap row stands 27 um tall): with Rz the integration phase crosses at 31 MHz at ss_hot, no faster than with 1.1 pF and 2.4 kohm, so the folded noise does not rise there} 1490 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 580 0 0 {name=Cc1n model=cap_cmim w=18.9e-6 l=27e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 550 0 0 {name=l71 lab=zn}
 C {devices/lab_pin.sym} 2100 610 0 0 {name=l72 lab=outn}
-T {matched to Ccp} 2190 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=Cmp model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+T {matched to Cc1p} 2190 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 580 0 0 {name=Cc2p model=cap_cmim w=18.9e-6 l=27e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2800 550 0 0 {name=l165 lab=zp}
+C {devices/lab_pin.sym} 2800 610 0 0 {name=l166 lab=outp}
+T {second half of the Miller cap, beside Cc1p} 2890 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3500 580 0 0 {name=Cc2n model=cap_cmim w=18.9e-6 l=27e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3500 550 0 0 {name=l167 lab=zn}
+C {devices/lab_pin.sym} 3500 610 0 0 {name=l168 lab=outn}
+T {matched to Cc2p} 3590 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=Cmp model=cap_cmim w=7.25e-6 l=27e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 770 0 0 {name=l73 lab=outp}
 C {devices/lab_pin.sym} 0 830 0 0 {name=l74 lab=ctrl}
-T {cap_cmim 14 x 14 um, 0.30 pF: CMFB sense cap, output to ctrl} 90 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 800 0 0 {name=Cmn model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+T {cap_cmim 7.25 x 27 um, 0.30 pF (the value of the former 14 x 14 um, drawn 27 um tall for the cap row): CMFB sense cap, output to ctrl} 90 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 800 0 0 {name=Cmn model=cap_cmim w=7.25e-6 l=27e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 770 0 0 {name=l75 lab=outn}
 C {devices/lab_pin.sym} 700 830 0 0 {name=l76 lab=ctrl}
 T {matched to Cmp} 790 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 800 0 0 {name=Csp model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 800 0 0 {name=Csp model=cap_cmim w=3e-6 l=27e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 770 0 0 {name=l77 lab=sap}
 C {devices/lab_pin.sym} 1400 830 0 0 {name=l78 lab=sbp}
-T {cap_cmim 9 x 9 um, 0.12 pF: switched CMFB cap, Cs/Cc = 0.42 (>= 1/4): vcmo to v(ib) in ph2, output to ctrl in ph1} 1490 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 800 0 0 {name=Csn model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
+T {cap_cmim 3 x 27 um, 0.124 pF (the area of the former 9 x 9 um, drawn 27 um tall for the cap row): switched CMFB cap, Cs/Cm = 0.42 (>= 1/4): vcmo to v(ib) in ph2, output to ctrl in ph1} 1490 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 800 0 0 {name=Csn model=cap_cmim w=3e-6 l=27e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 770 0 0 {name=l79 lab=san}
 C {devices/lab_pin.sym} 2100 830 0 0 {name=l80 lab=sbn}
 T {matched to Csp} 2190 750 0 0 0.2 0.2 {}
