@@ -249,17 +249,21 @@ only cost or clarity suffers. Figures not met stand in ``signoff/pending`` with 
      - high
      - ota1_ac solves both phases' networks and reports the lower margin as pm_deg, with the phase
        that set it.
-     - ota1_ac at every corner and at the crossings, rows ota1_pm and ota1_gain. Comes with OTA1 drawn
-       again and is not run yet; today's ota1_pm covers ph2 only.
+     - ota1_ac at every corner and at the crossings, rows ota1_pm and ota1_gain; the fast hot
+       crossings are corners of signoff/ota1.toml. Run on the redrawn OTA1: the sampling phase sets
+       the margin at every corner, 61.6 deg at worst (design notes, "ota1, ota2").
    * - DR-26
      - A longer M2 for the gain missing at ff, 1.08 V, 110 C needs about four times its gate area, so
        about 40 % more Cc, which takes int1_settling from 0.013 % to about 0.13 % at ss_hot.
      - high
      - The gain comes from the PMOS load (M5 with its replica M5r, longer channel) and M2's gate area
        stays; if M2 must change, int1_settle is rerun with the DAC closing as late as the clock
-       generator allows at ss_cold.
-     - int1_settle at ss_hot and ss_cold on the new extraction, ota1_ac at every crossing. Comes with
-       OTA1 drawn again and is not run yet; crossing_ota1_gain_ff_hot stays in signoff/pending.
+       generator allows at ss_cold. The operating point then showed the loss in the first stage's
+       loads, and a longer M5 gave 0.45 dB, so M2 keeps its gate area at a lower W/L (24/1.35)
+       with Rz and Cc retuned.
+     - int1_settle at ss_hot and ss_cold on the new extraction, ota1_ac at every crossing. Run:
+       0.0051 % and 0.0044 %, and 0.0005 % and 0.0086 % with the DAC 23 ns late; ota1_gain
+       57.2 dB at worst (design notes, "ota1, ota2" and "layout").
    * - DR-27
      - The modulator's 38 runs hold about 7,660 transistor cycles, 540 CPU minutes at 4.6 s a cycle
        under load, so CI lands near 75 minutes with the levers first named, and a 2-core machine

@@ -247,8 +247,8 @@ Measured figures of each row, by corner: the table above ("Figures by corner") a
 
 ## Layout
 
-The first integrator is drawn in Magic (layout/int1.tcl) around OTA1 (layout/ota1.tcl), in 399 x 125 um
-(0.0497 mm2, OTA1 153 x 114 um). The 40 cap_cmim units of Cs1 and Ci1 sit common-centroid in a 10 x 7
+The first integrator is drawn in Magic (layout/int1.tcl) around OTA1 (layout/ota1.tcl), in 396 x 125 um
+(0.0493 mm2, OTA1 150 x 115 um). The 40 cap_cmim units of Cs1 and Ci1 sit common-centroid in a 10 x 7
 grid with a ring of dummy units, the bootstrapped and DAC switches beside Cs1's bottom-plate buses
 on the left, OTA1 on the right. Both pass DRC (kit KLayout deck) and LVS in their own configurations
 (signoff/int1.toml, signoff/ota1.toml).

@@ -46,6 +46,84 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
 - Bench ota1_ac: .noise with floating virtual grounds read the pair's gate-leakage shot noise, integrated
   on 5.5 pF, as 13 uV of 1/f^2 voltage noise. Fix: the virtual grounds are tied to vcmi for .noise (that
   current is charge the integrator takes in, not OTA voltage noise).
+- Bench ota1_ac in both phases. The deck runs its AC pair a second time with the phase sources' dc
+  values in ph1, Cs1's bottom plate opened (so Cs1 carries no current) and x1 loaded as in the
+  modulator: int2's Cs2 through a kit NMOS of swnl2's size with its top plate to vcmi through one of
+  swn's, and ffsum's C1 through one of swnl's onto a summing node of 11 more units and 30 fF. Those
+  switches are held off in the transient and in the ph2 runs. Their off-state junctions, which the
+  modulator has on x1 in ph2 too, moved the old OTA1's ph2 margin from 63.661 to 63.625 deg at tt.
+  int1's own wiring on the virtual grounds (84 / 101 fF) is left out of both phases, which raises
+  beta and so errs towards a lower margin. The post script (meas ota1_loop, and ota1_ac with the
+  common-mode loop) prints pm_deg as the lower margin, pm_phase, both phases' margins and
+  beta_fu_ph1_mhz; gain_db, fu_mhz, beta_fu_mhz and the noise stay the integration phase's, where
+  the model closes OTA1's loop. The extra AC runs cost 0.2-0.7 s of CPU (6.0-6.3 s against
+  5.6-5.8 s for the ph2-only deck at ss_hot, ngspice alone, twice each).
+- The old OTA1 (M2 32/1, Rz 2.4 kohm, Cc 1.1 pF, extracted) in that bench, `signoff sim
+  tools/crossings.toml ota1_ac --corner C`. The sampling phase sets the margin everywhere and misses
+  55 deg at five of the six corners, worse than the design review's estimate:
+
+  | corner | pm_ph1_deg | pm_ph2_deg | gain_db |
+  |---|---|---|---|
+  | tt | 51.2 | 63.6 | 61.6 |
+  | ss_hot | 50.8 | 60.8 | 59.3 |
+  | ss_cold | 59.2 | 70.0 | 62.7 |
+  | ff_cold | 49.2 | 63.1 | 62.6 |
+  | ff_hot_lv | 44.0 | 55.2 | 52.7 |
+  | ff_hot_hv | 43.5 | 55.7 | 53.0 |
+
+- The gain lost when fast and hot is the first stage's, not the output stage's. At ff, 1.08 V, 110 C
+  (operating point of the same deck, schematic) n1 sits at M2's Vgs of 0.216 V, below the loads'
+  Vdsat of 0.232 V, so M3's gds is 14.1 uS against 5.5 uS at tt. In the output stage M2's gds
+  (24 uS, 0.18 V over its Vdsat at the 0.35 V output) is seven to nine times M5's (2.7-3.4 uS). M5
+  and M5r at L = 1 um with their width doubled (replica ratio kept) gave 0.45 dB at ff_hot_hv and left
+  ctrl with four times the gate area (a run of the kind described below), so that change was not
+  kept.
+- Fix, kept. M2 goes to 24/1.35 um in six fingers, the gate area of 32/1 at 0.56 of its W/L, so n1
+  rises by 33 mV (0.25-0.38 V over the corners) and M2's gds falls by a quarter. The Miller zero is
+  placed near the output pole with Rz at 4.85 kohm (two rppd units of 0.5 x 4.5 um in series), and
+  Cc goes to 1.54 pF (two 18.9 x 27 um plates), so that the integration phase crosses no higher
+  than before at ss_hot (31.0 against 32.8 MHz) and the folded noise does not rise there. The
+  sizes were chosen from runs of signoff's ota1_ac decks with the changed devices in the old
+  extraction (outside signoff). In those runs Rz alone at 3.7 kohm gave 54.8-67.2 deg in ph1 with the
+  gain unchanged, loads 1.5 times wider gave 2.4 dB with 1.4 % more white noise at ss_hot, and M2 at
+  16/2 with the old Rz gave 57 dB with 16-42 deg of margin, so none of them was kept alone.
+- The new OTA1, extracted, `signoff run signoff/ota1.toml` (ff_hot_lv and ff_hot_hv are corners of
+  that configuration now) and `signoff sim signoff/pelsupplymod.toml ota1_ac --corner C` for the
+  common-mode loop. Noise figures are .noise estimates:
+
+  | corner | gain_db | pm_ph1_deg | pm_ph2_deg | beta_fu_mhz (ph2) | cm_pm_deg | idd_ua | white nV/rtHz | in-band uV |
+  |---|---|---|---|---|---|---|---|---|
+  | tt | 61.95 | 67.96 | 83.86 | 51.6 | 120.4 | 143.7 | 9.29 | 10.79 |
+  | ss_hot | 59.82 | 72.95 | 83.45 | 31.0 | 124.3 | 143.4 | 11.90 | 11.93 |
+  | ss_cold | 62.91 | 64.43 | 79.58 | 72.9 | 124.7 | 131.6 | 8.05 | 10.57 |
+  | ff_cold | 62.75 | 61.64 | 78.62 | 73.3 | 116.6 | 147.5 | 7.80 | 10.08 |
+  | ff_hot_lv | 57.23 | 63.94 | 73.63 | 32.6 | (117.1) | 150.8 | 11.74 | 11.49 |
+  | ff_hot_hv | 57.56 | 63.27 | 74.41 | 33.8 | (117.9) | 154.7 | 11.63 | 11.52 |
+
+  Before, at the four sign-off corners, the white density was 7.72-11.75 nV/rtHz and the in-band
+  figure 9.57-11.98 uV (worst ss_hot). The white density is about 1 % higher at every corner, mostly
+  from M2's lower gm (M2 alone gave 11.82 against 11.75 nV/rtHz at ss_hot in the runs above). The
+  in-band figure at ss_hot is lower, but at the cold corners it
+  is higher (9.62 to 10.57 uV at ss_cold), because the zero lifts the crossing there (beta fu 50 to
+  73 MHz). model_sndr (`signoff sim signoff/pelsupplymod.toml model_sndr`, model with extracted
+  OTA1 and int1) gives 79.97 dB at ss_hot, 80.35 dB at tt and 80.91 dB at ss_cold, against 79.2 dB at
+  ss_hot in the whole sign-off of 726455d.
+- The common-mode loop at the fast hot corners. Its two-port's low-frequency end (1 kHz) lies inside
+  the open loop's right-half-plane pole, which the floating virtual grounds and leakage set, and
+  there the phase reads 110-116 deg, so cm_phase_margin refuses the data. The old OTA1 had that pole
+  below 1 kHz. Swept from 0.01 Hz (by hand, on signoff's deck), the loop is positive below 1 Hz, turns
+  through 180 deg between 10 and 30 kHz, and crosses unity at 6.2-6.4 MHz. Read from 20 kHz up, as
+  cm_phase_margin reads a loop that is negative at low frequency, that is 117.1-117.9 deg, the figures
+  in brackets above. ota1_cm_pm stays a row at the sign-off corners, where the reading is
+  clean. signoff/ota1.toml, which holds only the differential rows, uses meas ota1_loop. A first
+  version of the bench also read the common-mode loop in ph1 (Cs between output and ctrl), which gave
+  99-106 deg with the old OTA1 at the four corners and the same refusal at ff_hot_hv, so it was
+  dropped.
+- Other figures with the new OTA1: ota1_offset sigma 0.354 mV over 30 samples at tt (`signoff sim
+  signoff/pelsupplymod.toml ota1_offset --corner tt --samples 30`, extracted); model_mc ran three
+  samples at ss_hot with ota1_mc (4.3-4.7 s of CPU a sample, sndr_ok 1). M5, M5r, the reset amplifier
+  and the CMFB caps' values are unchanged, so ctrl drives the gate area it drove before; cm_pm_deg
+  is 116.6-124.7 deg at the sign-off corners against 95.6-101.4 deg in the whole sign-off of 726455d.
 
 ## bias
 - First cut (mirror 8/1 um, cascode 8/0.5 um, near weak inversion): ib1 rose 2 % from 0.3 V to 1.05 V at
@@ -311,7 +389,7 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
 
 ## layout
 - OTA1 (layout/ota1.tcl) and int1 (layout/int1.tcl, OTA1 as its subcell) are drawn with the kit's
-  devices placed and wired by the scripts. Magic writes a device a finger (OTA1 200 fingers, int1 292),
+  devices placed and wired by the scripts. Magic writes a device a finger (OTA1 196 fingers, int1 288),
   which would make every modulator run much slower, so the simulated view is the project's own:
   tools/merge_fingers.py merges the fingers of each device back into one with the schematic's ng and
   total width and keeps every extracted capacitor. The merged int1 has 107 MOS against 108 in the
@@ -328,16 +406,50 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   stands in signoff/pending; int1_settling holds 0.013 % at ss_hot on the extraction.
 - int1_settle on the extraction with the DAC closing 23 ns late reads 0.108 % at ss_hot and 0.109 % at
   ss_cold 90 ns after the phase opens (not a row; 75 ns after the decision it is 0.096 % and 0.0075 %).
+- OTA1 drawn again for the sizes of "ota1, ota2" above. int1's area goal (50,000 um2, with about
+  49,700 um2 used) leaves OTA1 about 2 um of width and 0.6 um of height, so the redrawn block must
+  fit the old outline. The kit's cap_cmim generator makes plates of 30 um at most: a 32 um Cc came out 30 um wide,
+  its bottom-plate tab missed the plate and LVS failed (a Metal5 net with one cap bottom plate at
+  each side). Fix: every cap of the row stands 27 um tall, Cc in two 18.9 x 27 um plates, Cm
+  7.25 x 27 um and Cs 3 x 27 um (their former values), 2 um apart. A single 9 um Rz would have made
+  row 4 taller, so Rz is two 4.5 um units whose lower heads share a Metal2 strap.
+- OTA1's input wiring. One nf = 20 pair group alone (a Magic test cell) extracts 7.2 fF from its gate
+  to the well with both gate contact rows' poly; that field poly grows with L and the finger count,
+  not with W. The pair now keeps its upper gate contact row only, and empty lanes keep the input
+  lanes off tail's lane and off each other. OTA1's own input wiring falls from 46.9 / 39.2 fF to
+  35.7 / 32.6 fF (inp / inn, extracted). In int1 the virtual grounds carry 119.8 / 133.5 fF (from
+  130.9 / 140.2 fF), still over the 110 fF of the plan, because int1's own share is 84 / 101 fF.
+- Sizes after the redraw: OTA1 149.8 x 114.7 um (from 153.3 x 114.1), 196 fingers; int1
+  395.5 x 124.8 um, 49,345 um2. `signoff run signoff/ota1.toml` and `signoff run signoff/int1.toml`
+  pass DRC, LVS, the spec rows and (int1) the area goal and its fault. Their lock check fails on
+  signoff/pelsupplymod.limits.toml, which differs from the locked copy (model_sqnr's out_of_reach
+  there names three attempt files), and not on OTA1 or int1.
+- int1_settle on the new extraction (`signoff run signoff/int1.toml`): 0.0051 % at ss_hot and
+  0.0044 % at ss_cold 90 ns after the phase opens (0.013 % at ss_hot before); with the DAC closing
+  23 ns late 0.0005 % and 0.0086 %; small-step tau 9.7 ns and large-step slew 45.5 V/us at ss_hot.
 
 ## corner crossings
 - `make crossings` (tools/crossings.toml) ran each block's shortest bench once at ss 1.32 V -20 C,
   ff 1.08 V 110 C, ff 1.32 V 110 C, ss MOS with bcs passives (1.08 V, -20 C) and ff MOS with wcs
   passives (1.32 V, -20 C), OTA1 extracted and the rest schematic. Every row held but one:
   ota1_gain reads 52.7 dB at ff 1.08 V 110 C and 53.0 dB at ff 1.32 V 110 C (row 55 dB; 59.3 dB or
-  more at the sign-off corners), with ota1_pm at 55.3 and 55.8 deg there. The output stage's short
-  channels (M5 0.5 um, M2 1 um) lose their output resistance when fast and hot. A longer output
-  stage means drawing OTA1 and int1 again, so the case stands in signoff/pending; at a gain of 430
-  the integrator's leakage is far below 1/OSR.
+  more at the sign-off corners), with ota1_pm at 55.3 and 55.8 deg there. We first put it on the
+  output stage's short channels (M5 0.5 um, M2 1 um); the operating point later showed the first
+  stage's loads leaving saturation ("ota1, ota2").
+- With OTA1 drawn again both fast hot crossings are corners of signoff/ota1.toml: 57.2 and 57.6 dB,
+  63.9 and 63.3 deg (ph1 sets it). ota1_ac at the three other crossings (`signoff sim
+  tools/crossings.toml ota1_ac --corner C`, extracted OTA1):
+
+  | crossing | gain_db | pm_ph1_deg | pm_ph2_deg | cm_pm_deg |
+  |---|---|---|---|---|
+  | ss_cold_hv | 63.09 | 60.58 | 75.73 | 126.9 |
+  | ss_cold_rcfast | 62.92 | 66.16 | 79.52 | 115.1 |
+  | ff_cold_rcslow | 62.75 | 57.43 | 71.65 | 126.4 |
+
+  ff_cold_rcslow is the lowest margin found: the slow passives (a larger Rz and Cc) lower the zero,
+  which lifts the crossing (beta fu 93 MHz against 73 MHz at ff_cold).
+  In `make crossings` the ota1_ac post fails at ff_hot_lv and ff_hot_hv on the common-mode reading
+  ("ota1, ota2"); the differential rows there are judged by signoff/ota1.toml.
 - Figures at the crossings (same run, schematic but for OTA1): clk_gap 2.60-3.93 ns; comp_res
   3.35-5.94 ns with q = qb for 0 ns; int1_settle 0.0028-0.0076 %; switch_ronc 0.72-5.06 ns;
   int1_path_ron 0.81-1.83 kohm; ota2_pm 63.2-82.5 deg; common-mode margins 94.5-106.5 deg;
