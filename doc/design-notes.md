@@ -111,7 +111,7 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
 - The common-mode loop at the fast hot corners. Its two-port's low-frequency end (1 kHz) lies inside
   the open loop's right-half-plane pole, which the floating virtual grounds and leakage set, and
   there the phase reads 110-116 deg, so cm_phase_margin refuses the data. The old OTA1 had that pole
-  below 1 kHz. Swept from 0.01 Hz (by hand, on signoff's deck), the loop is positive below 1 Hz, turns
+  below 1 kHz. Swept from 0.01 Hz (a copy of the deck whose common-mode runs start there), the loop is positive below 1 Hz, turns
   through 180 deg between 10 and 30 kHz, and crosses unity at 6.2-6.4 MHz. Read from 20 kHz up, as
   cm_phase_margin reads a loop that is negative at low frequency, that is 117.1-117.9 deg, the figures
   in brackets above. ota1_cm_pm stays a row at the sign-off corners, where the reading is
@@ -429,9 +429,7 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   130.9 / 140.2 fF), still over the 110 fF of the plan, because int1's own share is 84 / 101 fF.
 - Sizes after the redraw: OTA1 149.8 x 114.7 um (from 153.3 x 114.1), 196 fingers; int1
   395.5 x 124.8 um, 49,345 um2. `signoff run signoff/ota1.toml` and `signoff run signoff/int1.toml`
-  pass DRC, LVS, the spec rows and (int1) the area goal and its fault. Their lock check fails on
-  signoff/pelsupplymod.limits.toml, which differs from the locked copy (model_sqnr's out_of_reach
-  there names three attempt files), and not on OTA1 or int1.
+  pass DRC, LVS, the spec rows and (int1) the area goal and its fault.
 - int1_settle on the new extraction (`signoff run signoff/int1.toml`): 0.0051 % at ss_hot and
   0.0044 % at ss_cold 90 ns after the phase opens (0.013 % at ss_hot before); with the DAC closing
   23 ns late 0.0005 % and 0.0086 %; small-step tau 9.7 ns and large-step slew 45.5 V/us at ss_hot.
