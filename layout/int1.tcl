@@ -178,16 +178,15 @@ load int1_swboot
 # Sizes are the swboot schematic's (its reasons are there); one finger each.
 set sw_nmos {}
 lappend sw_nmos {nmos 2   0.13 1 b g   a}        ;# MS, the switch
-lappend sw_nmos {nmos 1   0.13 1 c enb vss}      ;# MC0, charges CB while off
-lappend sw_nmos {nmos 1   0.13 1 c g   a}        ;# MCA, CB's foot onto the input
-lappend sw_nmos {nmos 1   0.13 1 x en  c}        ;# MX1
-lappend sw_nmos {nmos 0.5 0.13 1 x g   c}        ;# MX3, keeper
+lappend sw_nmos {nmos 1   0.5  1 c enb vss}      ;# MC0, charges CB while off
+lappend sw_nmos {nmos 1   0.8  1 c g   a}        ;# MCA, CB's foot onto the input
+lappend sw_nmos {nmos 1   0.8  1 x en  c}        ;# MX1
 lappend sw_nmos {nmos 1   0.13 1 g vdd k}        ;# MGC, gate clamp
 lappend sw_nmos {nmos 1   0.13 1 k enb vss}      ;# MG0, gate discharge
 set sw_pmos {}
-lappend sw_pmos {pmos 1   0.13 1 t g vdd}        ;# MT0, CB's top to vdd while off
-lappend sw_pmos {pmos 1   0.13 1 g x t}          ;# MTG, CB's top onto the gate
-lappend sw_pmos {pmos 0.5 0.13 1 x g t}          ;# MX2, keeper
+lappend sw_pmos {pmos 1   0.8  1 t g vdd}        ;# MT0, CB's top to vdd while off
+lappend sw_pmos {pmos 1   0.8  1 g x t}          ;# MTG, CB's top onto the gate
+lappend sw_pmos {pmos 0.5 0.13 1 x en vdd}       ;# MX2, holds MTG off
 set sw_lanes {c a b vss en enb g k x vdd t}
 set sw_ports {a b en enb vdd vss}
 lassign [int1::group $sw_nmos $sw_pmos vss t $sw_lanes 0] sw_right sw_lane sw_top

@@ -63,6 +63,41 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   about 22 kohm) this pulls both taps down 2-4 mV and moves their difference by about 0.1 % of the
   ratio. Kept (it is the circuit's own); it belongs in the self-test window, and nothing may stand in
   series between tdiv and the switch.
+- Guard-free modulator runs stopped where the input switches turn on (see "simulation"). The old gate
+  network switched in about 0.2 ns, inside one of the 0.4-1 ns steps that ngspice takes across the
+  ph1 edge, and its gate drive was a latch: MX2 and MX3 drove x as the inverse of g, and x drove MTG
+  back onto g. When such a step was rejected, the retry started from the rejected iterate with x and g
+  at mid-swing, and the next Newton update put g at +985 V and x at -910 V. Fix: x follows en alone
+  (MX1 to c, MX2 to VDD, both gated by en, MX3 removed), and the devices of the bootstrap loop (MCA,
+  MTG, MT0) and MX1 are 0.8 um long, so that the gate needs about 3 ns to turn on. MC0 is 0.5 um long
+  so that c falls only after g at turn-off. MGC and MG0 stay at minimum length, because they are
+  outside the loop, and the turn-off stays short. The cell has 9 MOS instead of 10, so int1 has 6 fewer.
+- A first attempt discharged g into c through an NMOS gated by x (in place of MGC and MG0) and made every
+  device but MS 1 um long. Not kept: at a = 0.8 V that device had only 0.28 V of gate drive at ss_cold,
+  the turn-off took 1.0-1.6 ns, and the switch drew 100-138 fC a cycle from its input.
+- Figures of the switch before and after (sw_ron at ss_cold on the schematic, except the last three
+  rows, which come from the extracted int1 in a guard-free mod_dc copy at ss_cold, u = +0.5):
+
+  | figure | old network | new network |
+  |---|---|---|
+  | Ron over 0.3-0.8 V | 0.53-0.65 kohm | 0.56-0.70 kohm |
+  | Ron x Cs1 (ronc_boot_ns) | 0.71 ns | 0.77 ns |
+  | Vgs at a = 0.8 V | 1.010 V | 0.989 V |
+  | charge injected onto b at 0.425 / 0.675 V | -1.97 / -2.24 fC | -1.92 / -2.19 fC |
+  | charge drawn from a a cycle at 0.425 / 0.675 V | 19.5 / 22.7 fC | 27.6 / 31.7 fC |
+  | off-state feedthrough at 5.12 MHz | -139.6 dB | -139.6 dB |
+  | current into b with a = 0.8 V, b = 0.3 V, 200-290 ns | 0.14 pA | 0.81 pA |
+  | Vgs at the end of ph1d (extracted) | 0.91 V | 0.94 V |
+  | ein rising to 90 % of that Vgs (extracted) | 1.2-1.4 ns | 3.0 ns |
+  | ein falling to g < a + 0.3 V (extracted) | 0.70 ns | 0.76 ns |
+
+  The switch is off 3.9 ns before ph2d rises. switch_ronc stays at 5.06 ns (set by the CMFB switch) and
+  int1_path_ron at 1.83 kohm. Every device pair stays within VDD after the first ns of a phase, except
+  MGC and MTG by up to 0.09 V while g rises (first 2.5 ns, swboot alone, ss_cold, a = 0.8 V); the old
+  network had MGC at 1.20 V 1.2 ns into the phase. int1_settling on the extraction is 0.0133 % at ss_hot
+  and 0.0008 % at ss_cold (`signoff run signoff/int1.toml`), as before, because the switch is not in
+  the integration path. The extra charge from a should move the difference of tdiv's taps by about
+  0.14 % of the ratio instead of 0.1 % (scaled from the figure above, not simulated).
 
 ## comp
 - The comparator's reset kick moved the floating summing node's common mode to 0.18-0.22 V at the
@@ -309,12 +344,84 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   away at its decision, so the falling edge keeps its guard, and without that half the change saves
   nothing; the comparator keeps its short gates.
 
+- Guard-free runs with the new input switch. We ran 60-cycle copies of mod_dc at u = +0.5 (`signoff
+  sim` on a scratch configuration, the deck without vbrk, tran to 12.1288 us, int1 extracted, three
+  runs at a time on the shared machine) at tt, ss_hot, ss_cold and ff_cold and in the three mismatch
+  draws of dc_transfer_mismatch (tt). The comparator was a diagnosis copy: "diag" has the NAND latch,
+  the ready AOI22 and the DOUT buffer at L = 0.5 um, widths kept; "diag2" has in addition the clock
+  inverter, the four reset devices, the PMOS of the two skewed inverters and M5/M6 at L = 0.5 um. Per
+  cycle figures are over 63 cycles. Every stop was "timestep too small" at node nvdds. The origin is
+  the block whose nodes left the rails first and for good in the failing Newton attempt, read from a
+  rerun of the same deck with a copy of the kit's PSP 103 that prints every instance with a terminal
+  beyond -0.6..2.6 V (compiled outside the project, the same stop instants).
+
+  | switch | comparator | run | result | origin of the stop | iterations, points a cycle | CPU s a cycle |
+  |---|---|---|---|---|---|---|
+  | old | diag | tt | ended | - | 1451, 212 | 2.52 |
+  | old | diag | ss_hot | ended | - | 1239, 200 | 2.32 |
+  | old | diag | ss_cold | ended | - | 1246, 205 | 2.37 |
+  | old | diag | ff_cold | 209.5 ns, cycle 1, 4.23 ns after the rising edge | swboot (xin_n: x -1020 V, g +344 V) | - | - |
+  | old | diag | tt draw 1 | ended | - | 1424, 212 | 2.50 |
+  | old | diag | tt draw 2 | ended | - | 1393, 211 | 2.70 |
+  | old | diag | tt draw 3 | 1187.5 ns, cycle 6, 5.57 ns after the rising edge | swboot (xin_p: g +985 V, x -910 V) | - | - |
+  | new | diag | tt | ended | - | 1491, 215 | 2.63 |
+  | new | diag | ss_hot | ended | - | 1242, 201 | 2.20 |
+  | new | diag | ss_cold | ended | - | 1265, 208 | 2.25 |
+  | new | diag | ff_cold | 600.4 ns, cycle 3, 4.44 ns after the rising edge | comparator (spb, n_lq, ready) | - | - |
+  | new | diag | tt draw 1 | 503.2 ns, cycle 2, 4.93 ns after the falling edge | comparator (q, qb) | - | - |
+  | new | diag | tt draw 2 | 1968.4 ns, cycle 10, 5.26 ns after the rising edge | comparator (sp, sn) | - | - |
+  | new | diag | tt draw 3 | 991.8 ns, cycle 5, 5.28 ns after the rising edge | comparator (sp, sn) | - | - |
+  | new | diag2 | tt | 2456.8 ns, cycle 12, 5.40 ns after the falling edge | comparator (q, qb) | - | - |
+  | new | diag2 | ss_hot | ended | - | 1245, 204 | 2.39 |
+  | new | diag2 | ss_cold | ended | - | 1265, 207 | 2.52 |
+  | new | diag2 | ff_cold | ended | - | 1602, 223 | 3.02 |
+  | new | diag2 | tt draw 1 | ended | - | 1456, 215 | 2.57 |
+  | new | diag2 | tt draw 2 | ended | - | 1422, 215 | 2.33 |
+  | new | diag2 | tt draw 3 | ended | - | 1407, 213 | 2.53 |
+  | old | diag2 | tt | 6558.7 ns, cycle 33, 5.70 ns after the falling edge | comparator (dout, ready, qb) | - | - |
+  | old | diag2 | ss_hot | ended | - | 1244, 203 | 2.41 |
+  | old | diag2 | ss_cold | ended | - | 1239, 204 | 2.22 |
+  | old | diag2 | ff_cold | ended | - | 1597, 220 | 2.65 |
+  | old | diag2 | tt draw 1 | ended | - | 1430, 212 | 2.59 |
+  | old | diag2 | tt draw 2 | ended | - | 1388, 212 | 2.26 |
+  | old | diag2 | tt draw 3 | 6656.3 ns, cycle 34, 5.71 ns after the rising edge | swboot (xin_p: g -4210 V, t +2470 V) | - | - |
+  | first attempt | diag | tt, ff_cold, draws 1-3 | stops 4.44-5.69 ns after the rising edge | comparator (sp, sn) in all five | - | - |
+  | first attempt | diag | ss_hot, ss_cold | ended | - | 1202, 198 and 1240, 206 | 2.77, 2.56 |
+
+- What the table shows. Every stop after the rising edge lies in the step that ngspice takes across
+  the fall of clkgen's fb2 and the rise of ph1 (0.35-1 ns long, before ein rises at +6.9 ns at tt and
+  +9.6 ns at ss_cold), not at the switch's own turn-on. In the three such stops of the old switch the
+  idle switch's gate network ran away first (in draw 3 at tt a rejected step was retried from an
+  iterate with x and g at mid-swing). In the five stops of the new switch its nodes stayed within
+  3.2 V of the -0.6..2.6 V band until the comparator ran away, and the five stops of the first attempt
+  also started in the comparator: the StrongARM core (sp, sn) and its skewed inverters at reset, and
+  the SR latch at the decision. The diag comparator therefore does not remove the comparator's part,
+  because its core and its reset stay fast, and diag2 removes it only at the reset. With diag2 the new
+  switch ended 6 of 7 runs and the old one 5 of 7. The runs are too few to compare stop rates, which
+  move with any change of the netlist.
+- The same mechanism on swboot alone: a deck (not kept in the project) drives one switch through an RC
+  ramp and inverters, so that ngspice grows its step before each edge as in the modulator, for 40
+  cycles without a guard. Over 60 runs (four corners, five ramps, a = 0.3, 0.55 and 0.8 V), the old
+  network stopped in 9 and took 744 iterations a cycle, and the new one stopped in none with 606. The
+  old topology with every control device at 0.5 um stopped in 3 of 24, and with 1 um in none.
+- Nothing was changed in the decks: the guard stays until the comparator is drawn again. With the
+  guard, mod_dc at u = +0.5 (221 cycles, production comparator, `signoff sim`) gives:
+
+  | corner | switch | err_fs | iterations, points a cycle | CPU s a cycle |
+  |---|---|---|---|---|
+  | tt | old | 0.01 FS | 1865, 515 | 3.22 |
+  | tt | new | 0.01 FS | 1873, 516 | 3.05 |
+  | ss_cold | old | 0.00 FS | 1846, 510 | 3.35 |
+  | ss_cold | new | 0.01 FS | 1861, 514 | 3.45 |
+
+  One step of the 200-cycle mean is 0.01 FS, so the ss_cold pair differs by one decision.
+
 ## layout
 - OTA1 (layout/ota1.tcl) and int1 (layout/int1.tcl, OTA1 as its subcell) are drawn with the kit's
-  devices placed and wired by the scripts. Magic writes a device a finger (OTA1 200 fingers, int1 292),
+  devices placed and wired by the scripts. Magic writes a device a finger (OTA1 200 fingers, int1 286),
   which would make every modulator run much slower, so the simulated view is the project's own:
   tools/merge_fingers.py merges the fingers of each device back into one with the schematic's ng and
-  total width and keeps every extracted capacitor. The merged int1 has 107 MOS against 108 in the
+  total width and keeps every extracted capacitor. The merged int1 has 101 MOS against 102 in the
   schematic (OTA1's two parallel reset devices Mr1/Mr2 become one of ng = 2). mod_dc at tt cost 3.4 %
   more CPU with int1 extracted than with its schematic (both at once on a busy machine).
 - Magic writes rppd without the EXTBlock marker; a read-only GDS cell adds it. Magic returns 0 after a
