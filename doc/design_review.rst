@@ -3,8 +3,11 @@ Design review
 
 The plan was reviewed before any circuit was drawn (DR-1 to DR-12, and the three cases S-1 to S-3),
 again after the first whole circuit ran on transistors (DR-13 to DR-22 and the smaller findings
-of that round), and once more before the work beyond the specification (DR-23 to DR-27 and one
-smaller finding). Each finding is listed with the case that fails, how bad it is, what the design does
+of that round), once more before the work beyond the specification (DR-23 to DR-27 and one
+smaller finding), and before the first integrator was drawn again (DR-25, DR-26, DR-28 and one
+smaller finding). The change of int1's test multiplexer to transmission gates had a review of its
+own (TM-1 and TM-2), which worked the change through at every corner and found no high or medium
+fault. Each finding is listed with the case that fails, how bad it is, what the design does
 about it, and the run that covers it. Rows named here are signoff rows of
 ``signoff/pelsupplymod.toml`` or of the drawn blocks' configurations. Severity is *high* where a part
 or the sign-off would fail, *medium* where a figure loses its margin or cannot be shown, *low* where
@@ -284,3 +287,23 @@ only cost or clarity suffers. Figures not met stand in ``signoff/pending`` with 
      - low
      - comp_offset drives the comparator through ffsum, as comp_res does.
      - comp_offset, row comp_offset. Comes with the comparator drawn and is not changed yet.
+   * - TM-1
+     - The change counts 40 devices becoming 8, but signoff simulates Magic's devices one a finger,
+       and swt10 has six fingers, so the four gates would be 24 simulated devices.
+     - low
+     - None needed in the simulated view: every bench simulates int1's merged extraction
+       (tools/merge_fingers.py), where each gate is two devices. The merged int1 went from 107 to
+       75 devices.
+     - make build/extracted/int1.merged.spice prints the device count; signoff run
+       signoff/int1.toml checks the merged view against the schematic.
+   * - TM-2
+     - The change is justified by test_levels' 0.03 FS (61 counts of 4096), which is looser than the
+       self-test window (about 20 counts each side), so an error that passes test_levels could still
+       fail the window.
+     - low
+     - The gate's own share is given in counts: the review's runs put it at 0.33 mV differential at
+       most (under 1 count) at every corner, and incomplete sampling at 0.84 mV of lag that averages
+       out (35 uV of mean). The window's terms are unchanged.
+     - mod_test, row test_levels, at every corner (err_fs, and tap_err_pct for the loaded divider);
+       selftest at every corner.
+
