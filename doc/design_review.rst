@@ -287,6 +287,28 @@ only cost or clarity suffers. Figures not met stand in ``signoff/pending`` with 
      - low
      - comp_offset drives the comparator through ffsum, as comp_res does.
      - comp_offset, row comp_offset. Comes with the comparator drawn and is not changed yet.
+   * - DR-28
+     - After the cost round the modulator still takes 1845 Newton iterations and 541 points a cycle
+       at tt (ratio about 1.0 to b1043dd) and CI about 500 CPU minutes, over four hours on a 2-core
+       machine. The guard's NaN comes from the comparator's latch and int1's bootstrapped switches,
+       and about 90 of 386 devices idle in normal mode.
+     - high
+     - int1 drawn again: swboot's gate network follows en alone with its bootstrap loop 0.8 um long
+       (9 devices), and the four test-level switches are transmission gates (TM-1, TM-2), 352
+       devices in all. The comparator's latch, and with it the guard, is the next step; the OTAs'
+       reset amplifiers and selgate's gating stay, because start-up, recovery and the test gates need
+       them.
+     - simcost.sh side by side: 0.86 and 0.89 of b1043dd's CPU a cycle, 0.84 and 0.87 of the load an
+       iteration. Guard-free 60-cycle mod_dc copies: every remaining stop starts in the comparator,
+       and a guard-free deck of one switch stopped in none of 60 runs (9 before). .ci/run's own
+       CPU-minute line. sim_cpu_per_cycle, time_step_guard and the CI rows stay in signoff/pending.
+   * - Smaller: out_of_reach
+     - model_sqnr's out_of_reach held three sentences, where signoff reads each entry as the path of
+       an attempt's record.
+     - low
+     - The lock names doc/attempts/model_sqnr-1.md to -3.md, each the record of one attempt with its
+       run and figure; the pending row that blamed the tool is gone.
+     - signoff lock, and the spec check of every whole sign-off, which reads the three files.
    * - TM-1
      - The change counts 40 devices becoming 8, but signoff simulates Magic's devices one a finger,
        and swt10 has six fingers, so the four gates would be 24 simulated devices.

@@ -501,6 +501,22 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   | ss_cold | new | 0.01 FS | 1861, 514 | 3.45 |
 
   One step of the 200-cycle mean is 0.01 FS, so the ss_cold pair differs by one decision.
+- Side by side after int1 was drawn again (`../shared/tools/simcost.sh . b1043dd` beside
+  `../shared/tools/simcost.sh .` on commit 1099c1b, both at once, the machine otherwise idle,
+  2026-12-25, twice). The guard is as before, so the iterations and points stay, and the load an
+  iteration falls with the devices (386 to 352: the test-level transmission gates and swboot's
+  nine devices):
+
+  | pair | commit | iterations a cycle | points a cycle | load ms an iteration | CPU s a cycle |
+  |---|---|---|---|---|---|
+  | 1 | b1043dd | 1845 | 541 | 1.69 | 3.74 |
+  | 1 | 1099c1b | 1839 | 540 | 1.42 | 3.23 |
+  | 2 | b1043dd | 1845 | 541 | 1.76 | 3.88 |
+  | 2 | 1099c1b | 1839 | 540 | 1.53 | 3.45 |
+
+  The ratio is 0.86 and 0.89 of b1043dd's CPU a cycle (0.84 and 0.87 of the load an iteration),
+  against 0.91 of the devices. The 0.6 of the budget needs the guard gone, which waits for the
+  comparator.
 
 ## layout
 - OTA1 (layout/ota1.tcl) and int1 (layout/int1.tcl, OTA1 as its subcell) are drawn with the kit's
@@ -570,6 +586,25 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
 - The first crossing run found q = qb for 9-300 ns in comp_res at the fast hot crossings. Cause: the
   bench's operating point left the latch at its midpoint until the first strobe. Fix: the deck starts
   the latch from a defined state (.ic) and en high; 0 ns at every corner and crossing.
+
+- `make crossings` once more (2026-12-25, the redrawn OTA1 and int1 extracted, the rest schematic,
+  1 min 48 s on 8 cores). Every row that the post scripts could read held:
+
+  | bench | figures over the five crossings |
+  |---|---|
+  | ota1_ac (ss_cold_hv, ss_cold_rcfast, ff_cold_rcslow) | gain 62.8-63.1 dB, pm 57.4-66.2 deg (ph1), cm_pm 115.1-126.9 deg |
+  | int1_settle | 0.0014-0.0058 % at 90 ns, 0.0020-0.0131 % with the DAC 23 ns late |
+  | comp_res | 3.35-5.94 ns, q = qb for 0 ns |
+  | sw_ron | switch_ronc 0.78-5.06 ns, int1_path_ron 0.81-1.83 kohm |
+  | clk_gap | 2.60-3.93 ns |
+  | ota2_ac | pm 63.2-82.5 deg, cm_pm 98.4-106.5 deg |
+  | bias_op | vcmi 0.252-0.254 V, vcmo 0.351-0.353 V |
+  | tdiv_op | 2.5e-9 %, 0.124 % worst of 30 mismatch samples |
+
+  At ff_hot_lv and ff_hot_hv the ota1_ac post stops on the common-mode reading, as described in
+  "ota1, ota2", so none of its figures prints there. The differential rows at those two crossings
+  come from signoff/ota1.toml, which runs them as corners in every CI run (57.2 and 57.6 dB, 63.9 and
+  63.3 deg), and the common-mode loop from the 10 mHz sweep (117.1 and 117.9 deg).
 
 ## mismatch
 - Fixed-seed mismatch, 30 samples each: OTA1 input offset sigma 0.35 mV at tt and 0.36 mV at ss_hot (ota1_offset, DC sweep,
