@@ -233,7 +233,7 @@ ota1 (`signoff run signoff/ota1.toml`):
 |---|---|---|---|
 | ota1 | two-stage Miller OTA, PMOS input pair at VCMI, SC CMFB on the output sources, reset amplifier | 150 uA; gain >= 55 dB, PM >= 55 deg at beta = 0.2 | ota1_gain, ota1_pm (ota1_ac); int1_settling (int1_settle); noise estimates in ota1_ac |
 | ota2 | same topology, scaled for int2 | 50 uA; PM >= 55 deg | ota2_pm (ota2_ac) |
-| int1 | bootstrapped input, test-level and DAC switches, Cs1 1.1 pF, Ci1 4.4 pF (k1 = 0.25), ota1 | x1 <= 0.23 V at 0.8 FS (row: 0.3 V) | int1_settling, int1_swing (mod_dc), switch_ronc and int1_path_ron (sw_ron) |
+| int1 | bootstrapped input switches, transmission gates for the test levels, DAC switches, Cs1 1.1 pF, Ci1 4.4 pF (k1 = 0.25), ota1 | x1 <= 0.23 V at 0.8 FS (row: 0.3 V) | int1_settling, int1_swing (mod_dc), switch_ronc and int1_path_ron (sw_ron) |
 | int2 | Cs2/Ci2 (k2 = 0.4), ota2 | | dc_transfer, startup (whole modulator) |
 | ffsum | passive charge sum u + 8 x1 + 10 x2 onto the comparator's input, reset to VCMI | summing-node common mode 0.23-0.27 V | sum_cm (mod_dc) |
 | comp | PMOS-input StrongARM, latch holding q through reset, ready (AOI22), DOUT buffer | 10 uA; resolve <= 20 ns at 1.08 V, slow | comp_resolve (comp_res), comp_latch_hold, comp_offset (30 samples) |
@@ -249,7 +249,7 @@ Measured figures of each row, by corner: the table above ("Figures by corner") a
 
 The first integrator is drawn in Magic (layout/int1.tcl) around OTA1 (layout/ota1.tcl), in 396 x 125 um
 (0.0493 mm2, OTA1 150 x 115 um). The 40 cap_cmim units of Cs1 and Ci1 sit common-centroid in a 10 x 7
-grid with a ring of dummy units, the bootstrapped and DAC switches beside Cs1's bottom-plate buses
+grid with a ring of dummy units, the input, test-level and DAC switches beside Cs1's bottom-plate buses
 on the left, OTA1 on the right. Both pass DRC (kit KLayout deck) and LVS in their own configurations
 (signoff/int1.toml, signoff/ota1.toml).
 
