@@ -630,21 +630,13 @@ class PostScripts(unittest.TestCase):
             f = np.logspace(0, 10, 401)
             s = 2j * np.pi * f
             A = 2000 / ((1 + s / (2 * np.pi * 20e3)) * (1 + s / (2 * np.pi * 100e6)))
-            T_ = 0.5 * A
-            with open(Path(tmp) / "ota_ac.dat", "w") as fh:
-                fh.write(" frequency A A T T\n")
-                for k in range(f.size):
-                    fh.write(f" {f[k]:.8e} {A[k].real:.8e} {A[k].imag:.8e} {T_[k].real:.8e} {T_[k].imag:.8e}\n")
+            write_loop(tmp, "ota_ac.dat", A, 0.5 * A, f)
             env = dict(os.environ, SIGNOFF_DIR=tmp)
             r = subprocess.run([sys.executable, "-m", "meas", "ota_ac"], cwd=ROOT, env=env,
                                capture_output=True, text=True)
             self.assertEqual(r.returncode, 1)   # the common-mode file is missing
             fc = np.logspace(3, 10, 701)
-            z, T_cm = cm_two_port(fc)
-            with open(Path(tmp) / "ota_cm.dat", "w") as fh:
-                fh.write(" frequency" + "".join(f" {n} {n}" for n in ("z11", "z12", "z21", "z22")) + "\n")
-                for k in range(fc.size):
-                    fh.write(f" {fc[k]:.10e}" + "".join(f" {v[k].real:.10e} {v[k].imag:.10e}" for v in z) + "\n")
+            T_cm = write_cm(tmp, fc)
             r = subprocess.run([sys.executable, "-m", "meas", "ota_ac"], cwd=ROOT, env=env,
                                capture_output=True, text=True)
             self.assertEqual(r.returncode, 0, r.stderr)
@@ -654,6 +646,24 @@ class PostScripts(unittest.TestCase):
             pm_ref, fc_ref = core.phase_margin(fc, T_cm)
             self.assertAlmostEqual(float(figs["cm_pm_deg"]), pm_ref, delta=0.05)
             self.assertAlmostEqual(float(figs["cm_fc_mhz"]), fc_ref / 1e6, delta=0.01 * fc_ref / 1e6)
+
+
+def write_loop(folder, name, A, T, f, garble=False):
+    with open(Path(folder) / name, "w") as fh:
+        fh.write(" frequency A A T T\n")
+        for k in range(f.size):
+            fh.write(f" {f[k]:.10e} {A[k].real:.10e} {A[k].imag:.10e} {T[k].real:.10e} {T[k].imag:.10e}\n")
+        if garble:
+            fh.write(" 1e11 0 0 x 0\n")
+
+
+def write_cm(folder, fc):
+    z, T_cm = cm_two_port(fc)
+    with open(Path(folder) / "ota_cm.dat", "w") as fh:
+        fh.write(" frequency" + "".join(f" {n} {n}" for n in ("z11", "z12", "z21", "z22")) + "\n")
+        for k in range(fc.size):
+            fh.write(f" {fc[k]:.10e}" + "".join(f" {v[k].real:.10e} {v[k].imag:.10e}" for v in z) + "\n")
+    return T_cm
 
 
 def two_pole(f, a0=2000.0, p1=20e3, p2=100e6):
@@ -673,20 +683,10 @@ class OTA1Posts(unittest.TestCase):
     """ota1_loop and ota1_ac read both phases' loops; ota_ac (OTA2) reads the integration phase only."""
 
     def write_loop(self, folder, name, A, T, f, garble=False):
-        with open(Path(folder) / name, "w") as fh:
-            fh.write(" frequency A A T T\n")
-            for k in range(f.size):
-                fh.write(f" {f[k]:.10e} {A[k].real:.10e} {A[k].imag:.10e} {T[k].real:.10e} {T[k].imag:.10e}\n")
-            if garble:
-                fh.write(" 1e11 0 0 x 0\n")
+        write_loop(folder, name, A, T, f, garble)
 
     def write_cm(self, folder):
-        fc = np.logspace(3, 10, 701)
-        z, _ = cm_two_port(fc)
-        with open(Path(folder) / "ota_cm.dat", "w") as fh:
-            fh.write(" frequency" + "".join(f" {n} {n}" for n in ("z11", "z12", "z21", "z22")) + "\n")
-            for k in range(fc.size):
-                fh.write(f" {fc[k]:.10e}" + "".join(f" {v[k].real:.10e} {v[k].imag:.10e}" for v in z) + "\n")
+        write_cm(folder, np.logspace(3, 10, 701))
 
     def post(self, bench, folder):
         r = subprocess.run([sys.executable, "-m", "meas", bench], cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=folder),
