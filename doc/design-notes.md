@@ -292,6 +292,13 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   20 cycles and the recovery from a charged Ci1 rely on them, and so does selgate's gating, because
   the gates need es, ex and their complements as the bootstrapped switches did. The change was
   reviewed as an architecture change (design review, TM-1 and TM-2).
+- The whole sign-off of 44236a4 (2026-12-25) with the transmission gates: test_levels reads 0.01-0.02 FS
+  at every corner, startup 0 cycles, recovery 14 cycles, selftest 1 at every corner. The loaded
+  divider (mod_test's tap_err_pct) reads -0.32 to -0.36 % at TSEL = 0, as before, but -0.48 to
+  -0.76 % at TSEL = 1 (worst ss_cold), against -0.48 to -0.63 % with the bootstrapped switches. The
+  self-test window still holds it (block notes, "Window": 19.5 of 20 counts). The cause of the larger
+  TSEL = 1 figure has not been found yet; at TSEL = 1 each side samples the other side's tap, so the
+  gates that carry tn (NMOS side) and tp (PMOS side) swap, and their charge is the first place to look.
 - PSP 103 compiled from the kit's Verilog-A by openvaf-r -O3 for x86-64-v3 (`make osdi`, which
   stops where the CPU lacks an x86-64-v3 flag or openvaf-r is missing) cannot be simulated through
   signoff. Its start-up file loads every .osdi of the kit first and the configuration's `osdi` and
@@ -613,7 +620,9 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   sigma 0.028 % at tt. The loaded divider (mod_test, whole sign-off of 2026-12-24) reads -0.31 to
   -0.46 % at TSEL = 0 and -0.48 to -0.63 % at TSEL = 1 against half the reference (worst ss_hot), from
   the sampling charge that ffsum's u plate and swboot draw from the taps; the self-test window takes
-  the worst with the mismatch (block notes, "Self-test logic", "Window").
+  the worst with the mismatch (block notes, "Self-test logic", "Window"). With the test levels on
+  transmission gates (whole sign-off of 44236a4) it reads -0.32 to -0.36 % and -0.48 to -0.76 %
+  (worst ss_cold, TSEL = 1), and OTA1's offset sigma 0.377 mV at ss_hot.
 
 ## benches
 - int1_settle, first run: the integrator's output common mode sat near 0 V and the steps came out
@@ -738,6 +747,14 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   value in the datasheet's tables equal to that run's. The 24 mod_dc runs took 336 CPU minutes (3.1-4.6 s a
   cycle) and model_mc 3.9 s a sample on average (4.6 s at most). The 10 % less time with nothing
   changed in what is simulated is the run-to-run drift of this machine.
+- The whole sign-off of 2026-12-25 on commit 44236a4 (.ci/run, clean clone, empty HOME, 8 cores, the
+  machine otherwise idle), with OTA1 and int1 drawn again, the test levels on transmission gates and
+  OTA1's sampling phase benched, took 4641 s and 545 CPU minutes, against 4387 s and 502 CPU minutes
+  on 726455d and 4891 s and 578 CPU minutes on 2296651 with the benches before. ota1's configuration
+  now runs six corners and ota1_ac runs two more AC pairs. The modulator cycle costs 0.86-0.89 of
+  b1043dd's side by side ("simulation"), which is inside this machine's run-to-run spread of about
+  10 %, so the CI time has not come down; the guard, which sets the iterations, goes with the
+  comparator.
 - An earlier whole sign-off on commit 73c0306, on another machine of the same kind, ran 3.9-4.3 ms
   a Newton iteration with 8 runs at once (2.1-2.3 ms in the run above) and was on course for about
   140 minutes when it was cut off; its figures are lost. The CI time can nearly double
