@@ -105,12 +105,12 @@ From the whole sign-off run of 2026-12-25 (.ci/run in a clean clone of commit 44
 ## Curves
 
 <!-- curves:begin -->
-All five are drawn by `make plots` (tools/plots.py, their generator) from the whole sign-off run of 2026-12-24 (.ci/run in a clean clone of commit 2296651).
+All five are drawn by `make plots` (tools/plots.py, their generator) from the whole sign-off run of 2026-12-25 (.ci/run in a clean clone of commit 44236a4).
 
 ![Model output spectrum, -6 dBFS, ss_hot](img/model_spectrum.png)
 
 The model's output spectrum for a -6 dBFS sine over 2^16 samples (Blackman-Harris window, 0 dBFS is
-a full-scale sine), at ss_hot, the corner where model_sndr gives the lowest SNDR (79.2 dB). The model's
+a full-scale sine), at ss_hot, the corner where model_sndr gives the lowest SNDR (80.0 dB). The model's
 parameters come from that run's block simulations at ss_hot (extracted OTA1 and int1); its noise
 terms are .noise estimates.
 
@@ -127,13 +127,15 @@ from -0.8 to +0.8 FS and at the other corners at +-0.5 FS. A 200-cycle mean move
 
 ![OTA1 loop gain, extracted](img/ota1_loop_gain.png)
 
-Loop gain of the extracted OTA1 at the first integrator's feedback factor and load (ota1_ac) at tt and
-ss_hot, with the unity-gain crossing and phase margin of each.
+Loop gain of the extracted OTA1 at the first integrator's feedback factor and load in the
+integration phase (ota1_ac) at tt and ss_hot, with the unity-gain crossing and phase margin of each.
+The sampling phase's loop crosses higher and sets ota1_pm at every corner (61.6 deg at worst, ff_cold;
+figures by corner below).
 
 ![Monte Carlo SNDR histogram, ss_hot](img/mc_histogram.png)
 
 SNDR at -6 dBFS of the 200 fixed-seed mismatch samples of model_mc at ss_hot (the model run with each
-sample's OTA1 offset, gain and noise and comparator trip points): 77.9 dB at worst, every sample
+sample's OTA1 offset, gain and noise and comparator trip points): 77.8 dB at worst, every sample
 above the 70 dB pass mark of row mc_yield.
 <!-- curves:end -->
 
