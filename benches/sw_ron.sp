@@ -10,7 +10,7 @@ sw_ron: every switch cell over its node range, gates driven as in use; Ron x C a
 *   swp4  int1 DAC to VREFP, node 0.75-0.85 V; swn4, int1 DAC to VREFN, node 0.2-0.3 V
 *   swn4  int1 top plate to the virtual ground while integrating (0.2-0.3 V)
 * and the CMFB switches inside OTA1 and OTA2 (same devices in both), on the CMFB caps Cs (cap_cmim
-* 9 um square in OTA1, 123 fF; 5.5 um square in OTA2, 46 fF): a transmission gate to ctrl or v(ib),
+* 3 x 27 um in OTA1, 124 fF; 5.5 um square in OTA2, 46 fF): a transmission gate to ctrl or v(ib),
 * swept over 0.45-0.95 V (both sit near 0.60 V at ss_cold and 0.93 V at ff_cold in ota1_ac and ota2_ac),
 * and an NMOS to the output or vcmo (0.2-0.5 V).
 * Prints ronc_<cell>_ns (worst Ron x its C), ronc_ns (worst sampling switch), tau_s1_ns (int1's

@@ -323,7 +323,7 @@ only cost or clarity suffers. Figures not met stand in ``signoff/pending`` with 
        self-test window (about 20 counts each side), so an error that passes test_levels could still
        fail the window.
      - low
-     - The gate's own share is given in counts: the review's runs put it at 0.33 mV differential at
+     - The gate's own share is given in counts: the review's schematic runs (ngspice, kit models) put it at 0.33 mV differential at
        most (under 1 count) at every corner, and incomplete sampling at 0.84 mV of lag that averages
        out (35 uV of mean). The window's terms are unchanged.
      - mod_test, row test_levels, at every corner (err_fs, and tap_err_pct for the loaded divider);

@@ -688,6 +688,14 @@ class OTA1Posts(unittest.TestCase):
     def write_cm(self, folder):
         write_cm(folder, np.logspace(3, 10, 701))
 
+    def integration_phase(self, folder, points):
+        """The ph2 loop (beta 0.7 on two_pole) and the common-mode file; returns f and A."""
+        f = np.logspace(3, 10, points)
+        A = two_pole(f)
+        self.write_loop(folder, "ota_ac.dat", A, 0.7 * A, f)
+        self.write_cm(folder)
+        return f, A
+
     def post(self, bench, folder):
         r = subprocess.run([sys.executable, "-m", "meas", bench], cwd=ROOT, env=dict(os.environ, SIGNOFF_DIR=folder),
                            capture_output=True, text=True)
@@ -731,11 +739,8 @@ class OTA1Posts(unittest.TestCase):
             self.assertEqual(figs["pm_phase"], 1)
 
     def test_missing_or_garbled_phase_fails(self):
-        f = np.logspace(3, 10, 701)
-        A = two_pole(f)
         with tempfile.TemporaryDirectory() as tmp:
-            self.write_loop(tmp, "ota_ac.dat", A, 0.7 * A, f)
-            self.write_cm(tmp)
+            f, A = self.integration_phase(tmp, 701)
             for bench in ("ota1_loop", "ota1_ac"):
                 code, figs = self.post(bench, tmp)
                 self.assertEqual(code, 1)
@@ -748,11 +753,8 @@ class OTA1Posts(unittest.TestCase):
             self.assertEqual(self.post("ota1_loop", tmp)[0], 1)
 
     def test_ota2_reads_the_integration_phase_only(self):
-        f = np.logspace(3, 10, 1401)
-        A = two_pole(f)
         with tempfile.TemporaryDirectory() as tmp:
-            self.write_loop(tmp, "ota_ac.dat", A, 0.7 * A, f)
-            self.write_cm(tmp)
+            f, A = self.integration_phase(tmp, 1401)
             code, before = self.post("ota_ac", tmp)
             self.assertEqual(code, 0)
             fc2, pm2 = loop_figures(0.7)

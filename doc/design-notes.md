@@ -557,6 +557,13 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   lanes off tail's lane and off each other. OTA1's own input wiring falls from 46.9 / 39.2 fF to
   35.7 / 32.6 fF (inp / inn, extracted). In int1 the virtual grounds carry 119.8 / 133.5 fF (from
   130.9 / 140.2 fF), still over the 110 fF of the plan, because int1's own share is 84 / 101 fF.
+- int1's own share, by net (capacitors on vg_p and vg_n summed in the merged extraction): about 39 fF
+  to vss, 24 fF to its own output (in parallel with Ci1), 16-18 fF between the two virtual grounds and
+  8-11 fF to the Cs1 top plates, most of it between neighbouring rows of the array, which sit 0.8 um
+  apart. Two variants were extracted and not kept: the right-hand buses reordered so that vss lies
+  between vg_p and vg_n and both lie next to OTA1 (131.8 / 141.8 fF, no gain, so the coupling is not
+  in the buses), and the row pitch raised by 1 um (7 fF less a side, 124.2 / 133.1 fF with the former OTA1, but int1 grows to about
+  52,000 um2, over its 50,000 um2 goal).
 - Sizes after the redraw: OTA1 149.8 x 114.7 um (from 153.3 x 114.1), 196 fingers; int1
   395.5 x 124.8 um, 49,345 um2. `signoff run signoff/ota1.toml` and `signoff run signoff/int1.toml`
   pass DRC, LVS, the spec rows and (int1) the area goal and its fault.
