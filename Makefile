@@ -15,7 +15,7 @@ PY := build/venv/bin/python
 export PDK := ihp-sg13g2
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-EXTRACTED := build/extracted/ota1.merged.spice build/extracted/int1.merged.spice
+EXTRACTED := build/extracted/ota1.merged.spice build/extracted/int1.merged.spice build/extracted/comp.merged.spice
 
 .PHONY: all netlists main test unit signoff pending check-env clean venv crossings sndr-long osdi
 
@@ -87,11 +87,12 @@ clean:
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout layout-png
-layout: build/layout/ota1.gds build/layout/int1.gds
+layout: build/layout/ota1.gds build/layout/int1.gds build/layout/comp.gds
 
 # Each drawn block in its own folder, where a parent finds its cells (int1 reads OTA1's GDS).
 build/layout/ota1.gds: layout/ota1.tcl layout/common.tcl
 build/layout/int1.gds: layout/int1.tcl build/layout/ota1.gds
+build/layout/comp.gds: layout/comp.tcl layout/common.tcl
 build/layout/%.gds: | check-env
 	@command -v magic >/dev/null || { echo "error: magic is not on PATH" >&2; exit 2; }
 	rm -rf build/layout/$* $@
@@ -119,7 +120,7 @@ plots: | $(PY)
 	$(PY) tools/plots.py $(RUN) doc/img
 
 # The pictures in doc/img are made by this rule (generated files, committed with their generator).
-layout-png: doc/img/layout_ota1.png doc/img/layout_int1.png
+layout-png: doc/img/layout_ota1.png doc/img/layout_int1.png doc/img/layout_comp.png
 doc/img/layout_%.png: build/layout/%.gds tools/layout_png.py
 	@test -n "$(PYTHON_EXE)" || { echo "error: PYTHON_EXE (a Python with the klayout module) is not set" >&2; exit 2; }
 	$(PYTHON_EXE) tools/layout_png.py --width 900 $< $@
@@ -128,6 +129,11 @@ doc/img/layout_%.png: build/layout/%.gds tools/layout_png.py
 build/extracted/int1.merged.spice: build/layout/int1.gds spice/int1.spice $(NETLISTS) tools/merge_fingers.py | $(PY)
 	signoff extract signoff/int1.toml -D view= int1
 	$(PY) tools/merge_fingers.py build/extracted/int1.spice $@
+
+# ---- LAYOUT: COMP
+build/extracted/comp.merged.spice: build/layout/comp.gds build/xschem/comp.spice tools/merge_fingers.py | $(PY)
+	signoff extract signoff/comp.toml -D view= comp
+	$(PY) tools/merge_fingers.py build/extracted/comp.spice $@
 
 
 # ---- PSP 103 FOR X86-64-V3

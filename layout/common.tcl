@@ -37,6 +37,16 @@ proc lay::stack {x y from to} {
     lay::square m$to $x $y 0.2
 }
 
+# Via stack between metal levels from and to (2..7), each cut with its own pad size
+proc lay::tower {x y from to} {
+    set pad {2 0.3 3 0.3 4 0.3 5 0.6 6 0.9 7 1.2}
+    set cut {2 0.2 3 0.2 4 0.2 5 0.4 6 1.0}
+    for {set level $from} {$level <= $to} {incr level} {
+        lay::square m$level $x $y [dict get $pad $level]
+        if {$level < $to} {lay::square via$level $x $y [dict get $cut $level]}
+    }
+}
+
 proc lay::hwire {layer y x1 x2 {width ""}} {
     if {$width eq ""} {set width $lay::wire}
     set h [expr {$width / 2.0}]
@@ -96,6 +106,22 @@ proc lay::device {kind args} {
     writeall force $cell
     dict set lay::cells $key $cell
     return $cell
+}
+
+# Port labels of a built cell's .mag file: {x y layer} by name, in um
+proc lay::labels {file} {
+    set in [open $file]
+    set scale 0.01
+    set found {}
+    foreach line [split [read $in] "\n"] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> num den]} {
+            set scale [expr {0.01 * $num / $den}]
+        } elseif {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> layer x1 y1 x2 y2 name]} {
+            dict set found $name [list [expr {($x1 + $x2) * $scale / 2.0}] [expr {($y1 + $y2) * $scale / 2.0}] $layer]
+        }
+    }
+    close $in
+    return $found
 }
 
 proc lay::bbox {cell} {
@@ -417,15 +443,25 @@ proc lay::rppd {name w l x y top bottom channel {local {}}} {
 # A MIM capacitor of width w and height l (square unless given) centred at (x, y). Both plates come
 # out above it: the top plate on a TopMetal1 tab and TopVia1, the bottom plate on a Metal5 tab, each
 # down to a Metal4 pad at height ypin. The top plate's tab is on the left unless mirrored.
-proc lay::mim {name w x y ypin top bottom channel {mirror 0} {l ""}} {
+# A centred cap takes its top plate up through the middle on TopMetal1 as wide as the plate, which
+# holds the generator's own TopMetal1 over the vias and so leaves no notch on a small plate; its
+# bottom plate's tab is then on the right unless mirrored.
+proc lay::mim {name w x y ypin top bottom channel {mirror 0} {l ""} {centred 0}} {
     if {$l eq ""} {set l $w}
     set cell [lay::device cap_cmim w $w l $l doports 0]
     lay::place $cell $name $x $y
     set s [expr {$mirror ? 1.0 : -1.0}]
-    set tx [expr {$x + $s * $w / 4.0}]
-    set bx [expr {$x - $s * $w / 4.0}]
     set plate [expr {$y + $l / 2.0 + 0.6}]
-    lay::rect m6 [expr {$tx - 1.0}] $y [expr {$tx + 1.0}] [expr {$ypin + 1.0}]
+    if {$centred} {
+        set tx $x
+        set bx [expr {$x - $s * 1.4}]
+        set half [expr {max(1.0, $w / 2.0 - 0.2)}]
+        lay::rect m6 [expr {$x - $half}] [expr {$y - $l / 2.0}] [expr {$x + $half}] [expr {$ypin + 1.0}]
+    } else {
+        set tx [expr {$x + $s * $w / 4.0}]
+        set bx [expr {$x - $s * $w / 4.0}]
+        lay::rect m6 [expr {$tx - 1.0}] $y [expr {$tx + 1.0}] [expr {$ypin + 1.0}]
+    }
     lay::square m5 $tx $ypin 0.6
     lay::square via5 $tx $ypin 0.5
     lay::square via4 $tx $ypin 0.1

@@ -1,48 +1,12 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval int1 {
-    variable cells {}
     variable pins {}
     variable lanes {}
 }
 
 drc off
 snap internal
-
-# ---- PAINTING ----
-
-proc int1::hwire {layer y x1 x2 width} {
-    set h [expr {$width / 2.0}]
-    lay::rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
-}
-
-proc int1::vwire {layer x y1 y2 width} {
-    set h [expr {$width / 2.0}]
-    lay::rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
-}
-
-proc int1::tag {net layer x y} {
-    lay::square $layer $x $y 0.15
-    box [lay::snap $x]um [lay::snap $y]um [lay::snap $x]um [lay::snap $y]um
-    magic::label $net c $layer
-    magic::port make
-}
-
-# Generates a kit device once for each parameter set and returns its cell name.
-proc int1::device {kind args} {
-    set key "$kind $args"
-    if {[dict exists $int1::cells $key]} {return [dict get $int1::cells $key]}
-    set here [box values]
-    box 0 0 0 0
-    magic::gencell sg13g2::$kind int1_scratch {*}$args
-    set cell [instance list celldef int1_scratch]
-    select cell int1_scratch
-    delete
-    select clear
-    eval box $here
-    dict set int1::cells $key $cell
-    return $cell
-}
 
 # ---- MOS WITH STRAPPED FINGERS ----
 
@@ -52,7 +16,7 @@ proc int1::device {kind args} {
 proc int1::mos {type w l nf cx cy flip} {
     # The kit cell's own metal2 covers whole contact stripes, which a strap could not cross: the
     # stripes are left on metal1 here and reached by vias of their own.
-    set cell [int1::device sg13_lv_$type w $w l $l nf $nf guard 1 conn_gates 1 viasrc 0 viadrn 0]
+    set cell [lay::device sg13_lv_$type w $w l $l nf $nf guard 1 conn_gates 1 viasrc 0 viadrn 0]
     box [lay::snap $cx]um [lay::snap $cy]um [lay::snap $cx]um [lay::snap $cy]um
     if {$flip} {getcell $cell v child 0 0} else {getcell $cell child 0 0}
     select clear
@@ -104,7 +68,7 @@ proc int1::connect {} {
     }
     dict for {net xs} $spans {
         set ly [dict get $int1::lanes $net]
-        int1::hwire m4 $ly [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] 0.3
+        lay::hwire m4 $ly [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] 0.3
     }
     set int1::pins {}
 }
@@ -160,18 +124,6 @@ proc int1::group {nrow prow nrail prail lanes x0} {
     return [list $x $int1::lanes [expr {$ytop + 0.31}]]
 }
 
-# ---- UPPER VIAS ----
-
-# Via stack between metal levels from and to (2..7) at (x, y), each cut with its own pad size.
-proc int1::stack {x y from to} {
-    set pad {2 0.3 3 0.3 4 0.3 5 0.6 6 0.9 7 1.2}
-    set cut {2 0.2 3 0.2 4 0.2 5 0.4 6 1.0}
-    for {set level $from} {$level <= $to} {incr level} {
-        lay::square m$level $x $y [dict get $pad $level]
-        if {$level < $to} {lay::square via$level $x $y [dict get $cut $level]}
-    }
-}
-
 # ---- BOOTSTRAPPED SWITCH ----
 
 load int1_swboot
@@ -195,21 +147,21 @@ set sw_width [expr {$sw_right + 0.5}]
 # bootstrap capacitor, plates reached from the lanes on its right side
 set cb_x -9.8
 set cb_y [expr {$sw_top / 2.0}]
-set cell [int1::device cap_cmim w 14 l 14]        ;# CB, the swboot schematic's 14 um square
+set cell [lay::device cap_cmim w 14 l 14]         ;# CB, the swboot schematic's 14 um square
 box [lay::snap $cb_x]um [lay::snap $cb_y]um [lay::snap $cb_x]um [lay::snap $cb_y]um
 getcell $cell child 0 0
 select clear
 set yc [dict get $sw_lane c]
 lay::rect m5 [expr {$cb_x + 7.3}] [expr {$yc - 0.3}] [expr {$cb_x + 8.35}] [expr {$yc + 0.3}]
 lay::square via4 [expr {$cb_x + 8.05}] $yc 0.2
-int1::hwire m4 $yc [expr {$cb_x + 8.05}] $sw_right 0.3
+lay::hwire m4 $yc [expr {$cb_x + 8.05}] $sw_right 0.3
 set yt [dict get $sw_lane t]
 set xt [expr {$cb_x + 9.0}]
 lay::rect m6 [expr {$cb_x + 6.0}] [expr {$yt - 0.9}] [expr {$xt + 0.9}] [expr {$yt + 0.9}]
-int1::stack $xt $yt 4 6
-int1::hwire m4 $yt $xt $sw_right 0.3
+lay::tower $xt $yt 4 6
+lay::hwire m4 $yt $xt $sw_right 0.3
 foreach net $sw_ports {
-    int1::hwire m4 [dict get $sw_lane $net] 0 $sw_width 0.3
+    lay::hwire m4 [dict get $sw_lane $net] 0 $sw_width 0.3
 }
 set sw_left [expr {$cb_x - 7.6}]
 
@@ -227,7 +179,7 @@ set dac_lanes {vrefn bp_p bp_n da db vss vdd dab dbb vrefp}
 lassign [int1::group $dac_nmos $dac_pmos vss vdd $dac_lanes 0] dac_right dac_lane dac_top
 set dac_width [expr {$dac_right + 0.5}]
 foreach net $dac_lanes {
-    int1::hwire m4 [dict get $dac_lane $net] 0 $dac_width 0.3
+    lay::hwire m4 [dict get $dac_lane $net] 0 $dac_width 0.3
 }
 
 # ---- TEST-LEVEL TRANSMISSION GATES ----
@@ -240,7 +192,7 @@ set tg_lanes {a b en enb vss vdd}
 lassign [int1::group $tg_nmos $tg_pmos vss vdd $tg_lanes 0] tg_right tg_lane tg_top
 set tg_width [expr {$tg_right + 0.5}]
 foreach net $tg_lanes {
-    int1::hwire m4 [dict get $tg_lane $net] 0 $tg_width 0.3
+    lay::hwire m4 [dict get $tg_lane $net] 0 $tg_width 0.3
 }
 
 # ---- TOP-PLATE AND RESET SWITCHES ----
@@ -260,33 +212,18 @@ set tsw_lanes {vg_p vcmi ts_p ph1 ph2 rst ts_n outp outn vss vg_n}
 lassign [int1::group $tsw_nmos {} vss {} $tsw_lanes 2.0] tsw_right tsw_lane tsw_top
 set tsw_width [expr {$tsw_right + 0.5}]
 foreach net $tsw_lanes {
-    int1::hwire m4 [dict get $tsw_lane $net] 0 $tsw_width 0.3
+    lay::hwire m4 [dict get $tsw_lane $net] 0 $tsw_width 0.3
 }
 
 # ---- OTA1 ----
 
 # The OTA is read from its own build (Magic runs in build/layout/int1), and its port positions
-# from the labels of the .mag file that its build leaves.
-proc int1::labels {file} {
-    set in [open $file]
-    set scale 0.01
-    set found {}
-    foreach line [split [read $in] "\n"] {
-        if {[regexp {^magscale (\d+) (\d+)} $line -> num den]} {
-            set scale [expr {0.01 * $num / $den}]
-        } elseif {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> layer x1 y1 x2 y2 name]} {
-            dict set found $name [list [expr {($x1 + $x2) * $scale / 2.0}] [expr {($y1 + $y2) * $scale / 2.0}] $layer]
-        }
-    }
-    close $in
-    return $found
-}
-
-# read-only keeps the GDS layers that Magic has no type for (EXTBlock over the rppd)
+# from the labels of the .mag file that its build leaves. Read-only keeps the GDS layers that Magic
+# has no type for (EXTBlock over the rppd).
 gds readonly true
 gds read ../ota1.gds
 gds readonly false
-set ota_pin [int1::labels ../ota1/ota1.mag]
+set ota_pin [lay::labels ../ota1/ota1.mag]
 load ota1
 select top cell
 lassign [box values] ota_x1 ota_y1 ota_x2 ota_y2
@@ -374,7 +311,7 @@ set pattern {
 }
 # top plate, bottom plate, side of the row's centre line that its tracks take
 set role {A {vg_p outp 1} B {vg_n outn -1} C {ts_p bp_p 1} D {ts_n bp_n -1}}
-set unit [int1::device cap_cmim w 13.49 l 13.49]  ;# 0.275 pF unit of the schematic
+set unit [lay::device cap_cmim w 13.49 l 13.49]  ;# 0.275 pF unit of the schematic
 set top_x {}
 set bottom_x {}
 set m4_rows {}
@@ -414,8 +351,8 @@ dict for {key spots} $top_x {
     set side [expr {$net in {vg_p ts_p} ? 1 : -1}]
     set yt [expr {$y0 + $r * $pitch_y + $side * 3.5}]
     set xb [dict get $xbus_right $net]
-    int1::hwire m7 $yt [tcl::mathfunc::min {*}$spots] $xb 2.4
-    int1::stack $xb $yt 3 7
+    lay::hwire m7 $yt [tcl::mathfunc::min {*}$spots] $xb 2.4
+    lay::tower $xb $yt 3 7
     lappend m4_rows $yt $net
 }
 dict for {key spots} $bottom_x {
@@ -424,10 +361,10 @@ dict for {key spots} $bottom_x {
     set yb [expr {$y0 + $r * $pitch_y + $side * 1.5}]
     if {$net in {bp_p bp_n}} {
         set xb [dict get $xbus_left $net]
-        int1::hwire m4 $yb $xb [tcl::mathfunc::max {*}$spots] 0.6
+        lay::hwire m4 $yb $xb [tcl::mathfunc::max {*}$spots] 0.6
     } else {
         set xb [dict get $xbus_right $net]
-        int1::hwire m4 $yb [tcl::mathfunc::min {*}$spots] $xb 0.6
+        lay::hwire m4 $yb [tcl::mathfunc::min {*}$spots] $xb 0.6
         lappend m4_rows $yb $net
     }
     lay::square via3 $xb $yb 0.1
@@ -453,8 +390,8 @@ foreach c {0 3 6 9} {
     lay::square via5 $cx [expr {$ya - 1.2}] 0.4
 }
 foreach side {left right} {
-    int1::stack [dict get [set xbus_$side] vss] [expr {$ya - 1.3}] 3 5
-    int1::stack [dict get [set xbus_$side] vdd] [expr {$ya - 4.1}] 3 5
+    lay::tower [dict get [set xbus_$side] vss] [expr {$ya - 1.3}] 3 5
+    lay::tower [dict get [set xbus_$side] vdd] [expr {$ya - 4.1}] 3 5
 }
 
 # ---- SWITCH COLUMN TO THE LEFT BUSES ----
@@ -465,7 +402,7 @@ proc int1::reach {lanes map xfrom yoff buses} {
         if {![dict exists $map $net]} continue
         set target [dict get $map $net]
         set xb [dict get $buses $target]
-        int1::hwire m4 [expr {$yoff + $y}] $xfrom $xb 0.3
+        lay::hwire m4 [expr {$yoff + $y}] $xfrom $xb 0.3
         lay::square via3 $xb [expr {$yoff + $y}] 0.1
     }
 }
@@ -484,8 +421,8 @@ foreach b $samplers yb $sampler_y {
 }
 set left_top [expr {max($column_top, $yr_edge)}]
 dict for {net xb} $xbus_left {
-    int1::vwire m3 $xb 0.3 $left_top 0.3
-    int1::tag $net m3 $xb $left_top
+    lay::vwire m3 $xb 0.3 $left_top 0.3
+    lay::port $net m3 $xb $left_top
 }
 
 # ---- TOP-PLATE SWITCHES UNDER THE ARRAY ----
@@ -497,7 +434,7 @@ getcell int1_tsw child 0 0
 select clear
 dict for {net y} $tsw_lane {
     set xb [dict get $xbus_right $net]
-    int1::hwire m4 [expr {$yt + $y}] [expr {$xt + $tsw_width - 0.3}] $xb 0.3
+    lay::hwire m4 [expr {$yt + $y}] [expr {$xt + $tsw_width - 0.3}] $xb 0.3
     lay::square via3 $xb [expr {$yt + $y}] 0.1
 }
 
@@ -523,11 +460,11 @@ foreach {port net} $ota_nets {
         set xd [expr {$xo + $ota_x2 + 1.5}]
         set yover [expr {$yo + $ota_y2 + 1.6}]
         set xb [dict get $xbus_right $net]
-        int1::hwire m4 $py $px $xd 0.3
-        int1::stack $xd $py 4 7
-        int1::vwire m7 $xd $py $yover 2.0
-        int1::hwire m7 $yover $xb $xd 2.0
-        int1::stack $xb $yover 3 7
+        lay::hwire m4 $py $px $xd 0.3
+        lay::tower $xd $py 4 7
+        lay::vwire m7 $xd $py $yover 2.0
+        lay::hwire m7 $yover $xb $xd 2.0
+        lay::tower $xb $yover 3 7
         continue
     } elseif {$layer eq "metal4"} {
         # near side: straight across the buses on metal4, clear of the array's metal4 at the buses
@@ -538,16 +475,16 @@ foreach {port net} $ota_nets {
             # its own net's stack: fill the notch between the two
             lay::rect m4 [expr {$xb - 0.3}] [expr {min($busy, $py)}] [expr {$xb + 0.3}] [expr {max($busy, $py)}]
         }
-        int1::hwire m4 $py $xb $px 0.3
+        lay::hwire m4 $py $xb $px 0.3
         lay::square via3 $xb $py 0.1
         continue
     } elseif {$layer ne "metal3"} {
         error "OTA1 port $port is on $layer"
     }
     set xb [dict get $xbus_right $net]
-    int1::vwire m3 $px $y $py 0.3
+    lay::vwire m3 $px $y $py 0.3
     lay::square via2 $px $y 0.1
-    int1::hwire m2 $y $xb $px 0.3
+    lay::hwire m2 $y $xb $px 0.3
     lay::square via2 $xb $y 0.1
     set y [expr {$y + 0.6}]
 }
@@ -556,13 +493,13 @@ foreach port {vcmo ib ph1b ph2b rstb} {
     if {$layer ne "metal3"} {error "OTA1 port $port is on $layer"}
     set px [expr {$xo + $px}]
     set py [expr {$yo + $py}]
-    int1::vwire m3 $px [expr {$py - 1.0}] $py 0.3
-    int1::tag $port m3 $px [expr {$py - 1.0}]
+    lay::vwire m3 $px [expr {$py - 1.0}] $py 0.3
+    lay::port $port m3 $px [expr {$py - 1.0}]
 }
 set right_bottom [expr {$lane_y - 0.2}]
 dict for {net xb} $xbus_right {
-    int1::vwire m3 $xb $right_bottom $yr_edge 0.3
-    if {$net in {vcmi ph1 ph2 rst outp outn}} {int1::tag $net m3 $xb $yr_edge}
+    lay::vwire m3 $xb $right_bottom $yr_edge 0.3
+    if {$net in {vcmi ph1 ph2 rst outp outn}} {lay::port $net m3 $xb $yr_edge}
 }
 
 # ---- WRITE ----
