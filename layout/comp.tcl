@@ -68,16 +68,21 @@ set caps {
 # the two bars are centred on the axis, and those on the right are drawn in mirror image. The input
 # pair is common-centroid with a shorted dummy of its finger at each end.
 set rows {
-    1 ntap vdd {MPLQBB MPLQBA MPSN MPRDYD MPRDYB | MPCK | MPRDYA MPRDYC MPSP MPLQA MPLQB MPDO1 MPDO2}
-    2 ptap vss {MNLQBB MNLQBA MNSN MNRDYD MNRDYB | | MNRDYA MNRDYC MNSP MNLQA MNLQB MNDO1 MNDO2}
-    3 ptap vss {MR1 MR3 M5 | MNCK | M6 MR4 MR2}
-    4 ntap vdd {M3 dummy M1.a M2.a | MT | M2.b M1.b dummy M4}
+    1 ntap vdd {MPLQBB MPLQBA MPRDYD MPRDYB | | MPRDYA MPRDYC MPLQA MPLQB MPDO1 MPDO2}
+    2 ptap vss {MNLQBB MNLQBA MNRDYD MNRDYB | | MNRDYA MNRDYC MNLQA MNLQB MNDO1 MNDO2}
+    3 ptap vss {MNSN MR1 MR3 M5 | MNCK | M6 MR4 MR2 MNSP}
+    4 ntap vdd {MPSN M3 dummy M1.a M2.a | MT MPCK | M2.b M1.b dummy M4 MPSP}
 }
 set caprow 5
 
 # Nets of the left half, each with its mirror image on the right
 set mirrored {x1 x2 sn sp snb spb qb q n_lqb n_lq inp inn}
 set ports {vdd vss inp inn clk q qb ready dout}
+set partner {}
+foreach {a b} $mirrored {
+    dict set partner $a $b
+    dict set partner $b $a
+}
 
 # ---- PLACEMENT PLAN ----
 
@@ -123,10 +128,19 @@ proc cell_of {spec} {
     return [lay::mos_cell $model $w $l $nf]
 }
 
-# The cell's extent across the row with the metal1 pads that a single finger's nets take sideways
+# The cell's extent across the row, its own n-well left out (the ring's covers it), with the metal1
+# pads that a single finger's nets take sideways
 proc footprint {spec} {
     set cell [cell_of $spec]
-    lassign [lay::bbox $cell] x1 y1 x2 y2
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    dict for {layer rects} [lay::parse $cell] {
+        if {$layer eq "nwell"} continue
+        foreach r $rects {
+            lassign $r a b c d
+            set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+            set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+        }
+    }
     set stripes [lay::stripes $cell]
     if {[lindex $spec 3] == 1} {
         set x1 [expr {min($x1, [lindex $stripes 0 0] - 0.8)}]
@@ -180,11 +194,19 @@ foreach {row tap bulk items} $rows {
 
     foreach p $placed {
         lassign $p item spec mirror origin x1 x2
+        set side [expr {$x1 + $x2 < 0 ? "left" : "right"}]
         dict for {key net} [lindex $spec 4] {
-            dict lappend reach "$row $net" [expr {$x1 - 0.8}] [expr {$x2 + 0.8}]
+            if {abs($x1 + $x2) < 0.01} {
+                if {[dict exists $partner $net]} {error "$item on the axis carries $net of a pair"}
+                dict set sidesof $row $net left 1
+                dict set sidesof $row $net right 1
+            } else {
+                dict set sidesof $row $net $side 1
+            }
         }
     }
-    dict lappend reach "$row $bulk" [expr {-$rx + 0.15}]
+    dict set sidesof $row $bulk left 1
+    dict set sidesof $row $bulk right 1
 }
 
 # caps from the axis outwards, each side on its own
@@ -196,98 +218,110 @@ foreach {name w l top bottom side} $caps {
     dict set xs $side [expr {$xc + $half + 2.0}]
     set x [expr {$side eq "left" ? -$xc : $xc}]
     lappend capplan [list $name $w $l $top $bottom $x [expr {$side eq "right"}]]
-    foreach net [list $top $bottom] {
-        dict lappend reach "$caprow $net" [expr {$x - $half}] [expr {$x + $half}]
-    }
+    foreach net [list $top $bottom] {dict set sidesof $caprow $net $side 1}
     set halfwidth [expr {max($halfwidth, $xc + $half + 0.5)}]
 }
 
 # ---- TRUNKS ----
 
-# A net that two channels carry, or a port, gets a trunk on the side of its pins; one with pins on
-# both sides gets a trunk on each, so that the two halves see the same wire.
-set channels {}
-set sides {}
-dict for {key xs} $reach {
-    lassign $key channel net
-    dict lappend channels $net $channel
-    set x1 [tcl::mathfunc::min {*}$xs]
-    set x2 [tcl::mathfunc::max {*}$xs]
-    if {$x1 < 0} {dict set sides $net left 1}
-    if {$x2 > 0} {dict set sides $net right 1}
-}
-set leftnets {}
-set rightnets {}
-foreach {a b} $mirrored {
-    lappend leftnets $a
-    lappend rightnets $b
-}
-set column {left {} right {}}
-foreach net [lsort [dict keys $channels]] {
-    if {[llength [dict get $channels $net]] < 2 && $net ni $ports} continue
-    if {$net in $leftnets || $net in $rightnets} continue
-    foreach side {left right} {
-        if {[dict exists $sides $net $side]} {dict lappend column $side $net}
+# A net of the mirrored list is split at the axis into a left and a right piece, and a track holds
+# a piece on one side and its mirror image on the other, so that each net of a pair sees what its
+# partner sees. Any other net takes a track of its own across the axis. Every piece that the
+# other channels or a port need gets a trunk at its own side; a net with pieces on both sides
+# is joined across by a bridge below the capacitors.
+proc paired {net} {return [dict exists $::partner $net]}
+proc mirror_side {side} {return [expr {$side eq "left" ? "right" : "left"}]}
+
+set nets {}
+dict for {channel byNet} $sidesof {
+    dict for {net sides} $byNet {
+        dict lappend nets $net $channel
+        foreach side [dict keys $sides] {dict set netsides $net $side 1}
     }
 }
-foreach a $leftnets b $rightnets {
-    if {[llength [dict get $channels $a]] < 2 && $a ni $ports} continue
-    dict lappend column left $a
-    dict lappend column right $b
+set bridged {}
+foreach {a b} $mirrored {
+    if {[dict exists $netsides $a] && [dict size [dict get $netsides $a]] == 2} {lappend bridged $a $b}
 }
+proc needs_trunk {net} {
+    return [expr {$net in $::ports || [llength [dict get $::nets $net]] > 1 || $net in $::bridged}]
+}
+
+set column {left {} right {}}
+foreach net [lsort [dict keys $nets]] {
+    if {[paired $net] || ![needs_trunk $net]} continue
+    if {[dict size [dict get $netsides $net]] == 2} {
+        dict lappend column left $net
+        dict lappend column right $net
+    }
+}
+foreach {a b} $mirrored {
+    foreach net [list $a $b] {
+        if {![dict exists $nets $net] || ![needs_trunk $net]} continue
+        if {[dict exists $netsides $net left]} {
+            dict lappend column left "$net left"
+            dict lappend column right "[dict get $partner $net] right"
+        }
+    }
+}
+foreach net [lsort [dict keys $nets]] {
+    if {[paired $net] || ![needs_trunk $net] || [dict size [dict get $netsides $net]] == 2} continue
+    dict lappend column [dict keys [dict get $netsides $net]] $net
+}
+
+# trunk x by piece ("net side") or by net and side
 set trunkx {}
 foreach side {left right} sign {-1 1} {
     set i 0
-    foreach net [dict get $column $side] {
-        dict set trunkx $net $side [expr {$sign * ($halfwidth + 1.0 + $i * $pitch)}]
+    foreach item [dict get $column $side] {
+        set net [lindex $item 0]
+        dict set trunkx "$net $side" [expr {$sign * ($halfwidth + 1.0 + $i * $pitch)}]
         incr i
     }
 }
+set outer [expr {$halfwidth + 1.0 + max([llength [dict get $column left]], [llength [dict get $column right]]) * $pitch}]
 
 # ---- LANES ----
 
-# Each channel's nets share tracks where their spans (trunks included) leave room; a right-hand net
-# takes its mirror image's track where it fits.
+# Tracks of a channel from the top, each {left-half nets, right-half nets, nets across}
 proc tracks {channel} {
-    set spans {}
-    dict for {key xs} $::reach {
-        lassign $key ch net
-        if {$ch != $channel} continue
-        if {[dict exists $::trunkx $net]} {lappend xs {*}[dict values [dict get $::trunkx $net]]}
-        lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-    }
     set tracks {}
-    foreach span [lsort -real -index 1 [lsort -index 0 $spans]] {
-        lassign $span net x1 x2
-        set index [lsearch $::rightnets $net]
-        set order [lsearch -all [lrepeat [llength $tracks] 0] 0]
-        if {$index >= 0} {
-            set image [lindex $::leftnets $index]
-            for {set t 0} {$t < [llength $tracks]} {incr t} {
-                if {$image in [lindex $tracks $t 0]} {set order [linsert $order 0 $t]}
-            }
-        }
-        set done 0
-        foreach t $order {
-            lassign [lindex $tracks $t] nets end
-            if {$end + 1.0 < $x1} {
-                lset tracks $t [list [concat $nets $net] $x2]
-                set done 1
-                break
-            }
-        }
-        if {!$done} {lappend tracks [list [list $net] $x2]}
+    set done {}
+    dict for {net sides} [dict get $::sidesof $channel] {
+        if {[paired $net]} continue
+        lappend tracks [list {} {} $net]
     }
-    set groups {}
-    foreach t $tracks {lappend groups [lindex $t 0]}
-    return $groups
+    foreach {a b} $::mirrored {
+        foreach {l r} [list $a $b $b $a] {
+            set left [expr {[dict exists $::sidesof $channel $l left] ? $l : ""}]
+            set right [expr {[dict exists $::sidesof $channel $r right] ? $r : ""}]
+            if {$left ne "" || $right ne ""} {lappend tracks [list $left $right {}]}
+        }
+    }
+    return $tracks
+}
+
+# The lanes of a channel under ytop, returning the last lane's y
+proc lanes {channel ytop} {
+    set groups {left {} right {} across {}}
+    foreach t [tracks $channel] {
+        lassign $t left right across
+        dict lappend groups left $left
+        dict lappend groups right $right
+        dict lappend groups across $across
+    }
+    foreach key {left right across} suffix {L R X} {
+        set y [lay::lanes $channel$suffix $ytop $::pitch [dict get $groups $key]]
+    }
+    return $y
 }
 
 # ---- DEVICE ROWS ----
 
 set y 0.0
+set rings {}
 foreach {row tap bulk items} $rows {
-    set y [lay::lanes $row $y $pitch [tracks $row]]
+    set y [lanes $row $y]
     set ringtop [expr {$y - $pitch - 0.3}]
     lassign [dict get $plan $row] placed rx
     set top -1e9
@@ -305,15 +339,17 @@ foreach {row tap bulk items} $rows {
     }
     set ringbottom [expr {$yc + $bottom - 0.8}]
     lay::ring $tap -$rx $ringbottom $rx $ringtop
-    lay::stack [expr {-$rx + 0.15}] [expr {$ringtop - 0.15}] 1 2
-    lay::pin $bulk $row [expr {-$rx + 0.15}] [expr {$ringtop - 0.15}]
+    foreach x [list [expr {-$rx + 0.15}] [expr {$rx - 0.15}]] {
+        lay::stack $x [expr {$ringtop - 0.15}] 1 2
+        lay::pin $bulk $row $x [expr {$ringtop - 0.15}]
+    }
     set y [expr {$ringbottom - 0.8}]
 }
 
 # ---- CAPACITORS ----
 
 # Plates' upper edges aligned, so that every tab ends at one height
-set y [lay::lanes $caprow $y $pitch [tracks $caprow]]
+set y [lanes $caprow $y]
 set ypin [expr {$y - $pitch - 0.6}]
 set platetop [expr {$ypin - 1.6}]
 set lowest $platetop
@@ -326,39 +362,74 @@ foreach c $capplan {
 
 # ---- WIRING ----
 
-set edge [expr {$lowest - 1.0}]
-dict for {net place} $trunkx {
-    set bottom [expr {$net in $ports ? $edge : ""}]
-    if {[dict exists $place left]} {
-        lay::trunk $net [dict get $place left] $bottom
-        if {[dict exists $place right]} {
-            foreach channel [dict get $channels $net] {lay::extend $channel $net [dict get $place right]}
-        }
+# every pin to its half's lane, or to the lane across
+set pins {}
+foreach p $lay::pins {
+    lassign $p net channel x y level
+    if {[paired $net]} {
+        set key $channel[expr {$x < 0 ? "L" : "R"}]
     } else {
-        lay::trunk $net [dict get $place right] $bottom
+        set key ${channel}X
+    }
+    lappend pins [list $net $key $x $y $level]
+}
+set lay::pins $pins
+
+# lanes out to their trunks
+set ends {}
+dict for {channel byNet} $sidesof {
+    dict for {net sides} $byNet {
+        foreach side {left right} {
+            if {![dict exists $trunkx "$net $side"]} continue
+            if {[paired $net]} {
+                if {![dict exists $sides $side]} continue
+                set key $channel[string toupper [string index $side 0]]
+            } else {
+                set key ${channel}X
+            }
+            set x [dict get $trunkx "$net $side"]
+            set ly [dict get $lay::lanes $key $net]
+            lay::extend $key $net $x
+            lay::square via3 $x $ly 0.1
+            dict lappend ends "$net $side" $ly
+        }
     }
 }
 lay::connect
 
-# the right-hand trunk of a net that has one on each side
-dict for {net place} $trunkx {
-    if {![dict exists $place left] || ![dict exists $place right]} continue
-    set x [dict get $place right]
-    set ys {}
-    foreach channel [dict get $channels $net] {
-        set ly [dict get $lay::lanes $channel $net]
-        lay::square via3 $x $ly 0.1
-        lappend ys $ly
+# bridges, each pair between a vss and a vdd line
+set y [expr {$lowest - 1.0}]
+set shields {vss vdd}
+set order {}
+foreach {a b} $bridged {lappend order [lindex $shields [expr {[llength $order] / 3 % 2}]] $a $b}
+lappend order [lindex $shields [expr {[llength $order] / 3 % 2}]]
+foreach net $order {
+    set x1 [dict get $trunkx "$net left"]
+    set x2 [dict get $trunkx "$net right"]
+    lay::hwire m4 $y $x1 $x2
+    foreach x [list $x1 $x2] side {left right} {
+        lay::square via3 $x $y 0.1
+        dict lappend ends "$net $side" $y
     }
+    set y [expr {$y - $pitch}]
+}
+set edge [expr {$y - 0.4}]
+
+dict for {piece ys} $ends {
+    lassign $piece net side
     if {$net in $ports} {lappend ys $edge}
+    set x [dict get $trunkx $piece]
     lay::vwire m3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
 }
 
 # ---- PORTS ----
 
+# inputs and outputs of a pair at mirrored trunks, the rest on the left where they have one
 foreach net $ports {
-    set place [dict get $trunkx $net]
-    set x [dict get $place [expr {[dict exists $place left] ? "left" : "right"}]]
+    set side [expr {[dict exists $trunkx "$net left"] ? "left" : "right"}]
+    if {$net in {inn q}} {set side right}
+    if {$net in {inp qb}} {set side left}
+    set x [dict get $trunkx "$net $side"]
     lay::port $net m3 $x [expr {$edge + 0.15}]
     puts [format "port %s: m3 at (%.3f, %.3f) um" $net $x [expr {$edge + 0.15}]]
 }
