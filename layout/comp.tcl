@@ -6,7 +6,7 @@ load comp
 cellname writeable comp true
 
 set gap 0.6     ;# between device footprints, pads included
-set margin 1.2  ;# devices to guard ring, sideways
+set margin 1.8  ;# devices to guard ring, sideways
 set pitch 0.6   ;# lane and trunk pitch
 
 # ---- SIZES ----
@@ -64,16 +64,21 @@ set caps {
 
 # ---- ROWS ----
 
-# From the top: channel, guard ring tap, ring net, devices from left to right. The devices between
-# the two bars are centred on the axis, and those on the right are drawn in mirror image. The input
-# pair is common-centroid with a shorted dummy of its finger at each end.
+# From the top: row, guard ring tap, ring net, the channel that its pins reach, devices from left to
+# right. The devices between the two bars are centred on the axis, and those on the right are drawn
+# in mirror image. The input pair is common-centroid with a shorted dummy of its finger at each end.
+# Two rows share each channel, so that the latch's nodes stay between their own devices.
 set rows {
-    1 ntap vdd {MPLQBB MPLQBA MPRDYD MPRDYB | | MPRDYA MPRDYC MPLQA MPLQB MPDO1 MPDO2}
-    2 ptap vss {MNLQBB MNLQBA MNRDYD MNRDYB | | MNRDYA MNRDYC MNLQA MNLQB MNDO1 MNDO2}
-    3 ptap vss {MNSN MR1 MR3 M5 | MNCK | M6 MR4 MR2 MNSP}
-    4 ntap vdd {MPSN M3 dummy M1.a M2.a | MT MPCK | M2.b M1.b dummy M4 MPSP}
+    1 ntap vdd 1 {MPLQBB MPLQBA MPRDYD MPRDYB | | MPRDYA MPRDYC MPLQA MPLQB MPDO1 MPDO2}
+    2 ptap vss 1 {MNLQBB MNLQBA MNRDYD MNRDYB | | MNRDYA MNRDYC MNLQA MNLQB MNDO1 MNDO2}
+    3 ptap vss 2 {MNSN MR1 MR3 M5 | MNCK | M6 MR4 MR2 MNSP}
+    4 ntap vdd 2 {MPSN M3 dummy M1.a M2.a | MT MPCK | M2.b M1.b dummy M4 MPSP}
 }
-set caprow 5
+set caprow 3
+set stack {row 1 channel 1 row 2 row 3 channel 2 row 4 channel 3 row caps}
+
+# The input pair's gates go down to the capacitors' channel
+set reroute {4 {inp 3 inn 3}}
 
 # Nets of the left half, each with its mirror image on the right
 set mirrored {x1 x2 sn sp snb spb qb q n_lqb n_lq inp inn}
@@ -82,6 +87,25 @@ set partner {}
 foreach {a b} $mirrored {
     dict set partner $a $b
     dict set partner $b $a
+}
+
+# Lane order in each channel from the top. Each pair whose nets both cross the axis lies between
+# two quiet lanes (vss, vdd, vss2 or a shield tied to the vss trunks), so that the two nets of the
+# pair see the same neighbours. The order also keeps the risers of the rows above and below a
+# channel apart (checked below).
+set order {
+    1 {shield qb q vdd p_rdy ready dout doutb snb vss n_rdy n_rdq n_lqb}
+    2 {vss vss2 sn sp shield clk vdd clkb snb tail shield x1 x2 shield}
+    3 {vdd inp inn vss clkb x1}
+}
+
+# supply lanes that each ring's corners reach: net, channel
+set ringpins {
+    1 {vdd 1}
+    2 {vss 1}
+    3 {vss 2 vss2 2}
+    4 {vdd 2 vdd 3}
+    caps {vss 3}
 }
 
 # ---- PLACEMENT PLAN ----
@@ -93,7 +117,7 @@ foreach {name model w l nf drain gate source} $devices {
 
 # parts of each device
 set parts {}
-foreach {row tap bulk items} $rows {
+foreach {row tap bulk channel items} $rows {
     foreach item $items {
         if {$item in {| dummy}} continue
         dict incr parts [lindex [split $item .] 0]
@@ -149,10 +173,17 @@ proc footprint {spec} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# x of every device, the half-width of every ring, the nets that each channel carries
+proc channel_of {row net} {
+    if {[dict exists $::reroute $row $net]} {return [dict get $::reroute $row $net]}
+    return [dict get $::home $row]
+}
+
+# x of every device, the half-width of every ring, the nets of each channel with their sides
 set plan {}
 set halfwidth 0.0
-foreach {row tap bulk items} $rows {
+foreach {row tap bulk channel items} $rows {
+    dict set home $row $channel
+    dict set rowinfo $row [list $tap $bulk $items]
     set bars [lsearch -all $items |]
     if {[llength $bars] != 2} {error "row $row needs two bars"}
     set left [lrange $items 0 [lindex $bars 0]-1]
@@ -196,20 +227,19 @@ foreach {row tap bulk items} $rows {
         lassign $p item spec mirror origin x1 x2
         set side [expr {$x1 + $x2 < 0 ? "left" : "right"}]
         dict for {key net} [lindex $spec 4] {
+            set ch [channel_of $row $net]
             if {abs($x1 + $x2) < 0.01} {
                 if {[dict exists $partner $net]} {error "$item on the axis carries $net of a pair"}
-                dict set sidesof $row $net left 1
-                dict set sidesof $row $net right 1
+                dict set sidesof $ch $net left 1
+                dict set sidesof $ch $net right 1
             } else {
-                dict set sidesof $row $net $side 1
+                dict set sidesof $ch $net $side 1
             }
         }
     }
-    dict set sidesof $row $bulk left 1
-    dict set sidesof $row $bulk right 1
 }
 
-# caps from the axis outwards, each side on its own
+# caps from the axis outwards, each side on its own, in a vss ring
 set xs {left 1.5 right 1.5}
 set capplan {}
 foreach {name w l top bottom side} $caps {
@@ -219,217 +249,367 @@ foreach {name w l top bottom side} $caps {
     set x [expr {$side eq "left" ? -$xc : $xc}]
     lappend capplan [list $name $w $l $top $bottom $x [expr {$side eq "right"}]]
     foreach net [list $top $bottom] {dict set sidesof $caprow $net $side 1}
-    set halfwidth [expr {max($halfwidth, $xc + $half + 0.5)}]
+}
+set caprx [expr {max([dict get $xs left], [dict get $xs right])}]
+set halfwidth [expr {max($halfwidth, $caprx + 0.5)}]
+
+# supply lanes, reached from the corners of the rings beside them
+dict for {ring lanes} $ringpins {
+    foreach {net ch} $lanes {
+        dict set sidesof $ch $net left 1
+        dict set sidesof $ch $net right 1
+    }
+}
+
+# ---- RISER CLASHES ----
+
+# Where each device's pins will stand (lay::mos): {net x} pairs
+proc pin_xs {spec origin mirror} {
+    lassign $spec model w l nf nets
+    set cell [cell_of $spec]
+    set stripes [lay::stripes $cell]
+    lassign [lay::gate_row $cell] gx1 gx2
+    if {[dict exists $nets all]} {
+        set mx1 1e9; set mx2 -1e9
+        set geometry [lay::parse $cell]
+        foreach type {metal1 pdiffc ndiffc polycont} {
+            if {![dict exists $geometry $type]} continue
+            foreach r [dict get $geometry $type] {
+                set mx1 [expr {min($mx1, [lindex $r 0])}]
+                set mx2 [expr {max($mx2, [lindex $r 2])}]
+            }
+        }
+        return [list [dict get $nets all] [expr {$origin + ($mx1 + $mx2) / 2.0}]]
+    }
+    if {$nf == 1} {
+        return [list [dict get $nets a] [expr {$origin + [lindex $stripes 0 0] - 0.6}] \
+                    [dict get $nets b] [expr {$origin + [lindex $stripes 1 0] + 0.6}] \
+                    [dict get $nets g] [expr {$origin + ($gx1 + $gx2) / 2.0}]]
+    }
+    set result {}
+    foreach side {a b} first {0 1} {
+        set own {}
+        for {set i $first} {$i < [llength $stripes]} {incr i 2} {lappend own [lindex $stripes $i 0]}
+        lappend result [dict get $nets $side] [expr {$origin + ($mirror ? [lindex $own end] : [lindex $own 0])}]
+    }
+    set gx [expr {$mirror ? [lindex $stripes 0 0] + 0.25 : [lindex $stripes end 0] - 0.25}]
+    lappend result [dict get $nets g] [expr {$origin + $gx}]
+    return $result
+}
+
+# pins by channel and by the side of the channel they come from
+set position 0
+foreach {kind name} $stack {
+    incr position
+    dict set level $kind$name $position
+}
+set riser {}
+foreach {row tap bulk channel items} $rows {
+    foreach p [lindex [dict get $plan $row] 0] {
+        lassign $p item spec mirror origin
+        foreach {net x} [pin_xs $spec $origin $mirror] {
+            set ch [channel_of $row $net]
+            set from [expr {[dict get $level row$row] < [dict get $level channel$ch] ? "upper" : "lower"}]
+            dict lappend riser "$ch $from" [list $net $x]
+        }
+    }
+}
+foreach c $capplan {
+    lassign $c cap w l top bottom x mirror
+    set s [expr {$mirror ? 1.0 : -1.0}]
+    dict lappend riser "$caprow lower" [list $top $x] [list $bottom [expr {$x - $s * 1.4}]]
+}
+dict for {ring lanes} $ringpins {
+    set rx [expr {$ring eq "caps" ? $caprx : [lindex [dict get $plan $ring] 1]}]
+    set key [expr {$ring eq "caps" ? "rowcaps" : "row$ring"}]
+    foreach {net ch} $lanes {
+        set from [expr {[dict get $level $key] < [dict get $level channel$ch] ? "upper" : "lower"}]
+        set inset [expr {[string index $net end] eq "2" ? 0.85 : 0.15}]
+        foreach x [list [expr {-$rx + $inset}] [expr {$rx - $inset}]] {
+            dict lappend riser "$ch $from" [list $net $x]
+        }
+    }
+}
+set clashes {}
+foreach {kind ch} $stack {
+    if {$kind ne "channel"} continue
+    dict set clashes $ch {}
+    if {![dict exists $riser "$ch upper"] || ![dict exists $riser "$ch lower"]} continue
+    foreach u [dict get $riser "$ch upper"] {
+        foreach d [dict get $riser "$ch lower"] {
+            if {[lindex $u 0] ne [lindex $d 0] && abs([lindex $u 1] - [lindex $d 1]) < 0.6} {
+                dict lappend clashes $ch [lindex $u 0] [lindex $d 0]
+            }
+        }
+    }
 }
 
 # ---- TRUNKS ----
 
-# A net of the mirrored list is split at the axis into a left and a right piece, and a track holds
-# a piece on one side and its mirror image on the other, so that each net of a pair sees what its
-# partner sees. Any other net takes a track of its own across the axis. Every piece that the
-# other channels or a port need gets a trunk at its own side; a net with pieces on both sides
-# is joined across by a bridge below the capacitors.
-proc paired {net} {return [dict exists $::partner $net]}
-proc mirror_side {side} {return [expr {$side eq "left" ? "right" : "left"}]}
-
-set nets {}
+# A net that two channels carry, or a port, gets a trunk: a pair's nets at their own sides, any
+# other net at each side where it has pins, in mirrored order.
+set channelsof {}
 dict for {channel byNet} $sidesof {
     dict for {net sides} $byNet {
-        dict lappend nets $net $channel
+        dict lappend channelsof $net $channel
         foreach side [dict keys $sides] {dict set netsides $net $side 1}
     }
 }
-set bridged {}
-foreach {a b} $mirrored {
-    if {[dict exists $netsides $a] && [dict size [dict get $netsides $a]] == 2} {lappend bridged $a $b}
-}
 proc needs_trunk {net} {
-    return [expr {$net in $::ports || [llength [dict get $::nets $net]] > 1 || $net in $::bridged}]
+    if {$net in {vss2 vdd2}} {return 0}
+    return [expr {$net in $::ports || [llength [dict get $::channelsof $net]] > 1}]
 }
-
 set column {left {} right {}}
-foreach net [lsort [dict keys $nets]] {
-    if {[paired $net] || ![needs_trunk $net]} continue
+foreach net [lsort [dict keys $channelsof]] {
+    if {[dict exists $partner $net] || ![needs_trunk $net]} continue
     if {[dict size [dict get $netsides $net]] == 2} {
         dict lappend column left $net
         dict lappend column right $net
     }
 }
 foreach {a b} $mirrored {
-    foreach net [list $a $b] {
-        if {![dict exists $nets $net] || ![needs_trunk $net]} continue
-        if {[dict exists $netsides $net left]} {
-            dict lappend column left "$net left"
-            dict lappend column right "[dict get $partner $net] right"
-        }
-    }
+    if {![dict exists $channelsof $a] || ![needs_trunk $a]} continue
+    dict lappend column left $a
+    dict lappend column right $b
 }
-foreach net [lsort [dict keys $nets]] {
-    if {[paired $net] || ![needs_trunk $net] || [dict size [dict get $netsides $net]] == 2} continue
+foreach net [lsort [dict keys $channelsof]] {
+    if {[dict exists $partner $net] || ![needs_trunk $net] || [dict size [dict get $netsides $net]] == 2} continue
     dict lappend column [dict keys [dict get $netsides $net]] $net
 }
-
-# trunk x by piece ("net side") or by net and side
 set trunkx {}
 foreach side {left right} sign {-1 1} {
     set i 0
-    foreach item [dict get $column $side] {
-        set net [lindex $item 0]
-        dict set trunkx "$net $side" [expr {$sign * ($halfwidth + 1.0 + $i * $pitch)}]
+    foreach net [dict get $column $side] {
+        dict set trunkx $net $side [expr {$sign * ($halfwidth + 1.0 + $i * $pitch)}]
         incr i
     }
 }
-set outer [expr {$halfwidth + 1.0 + max([llength [dict get $column left]], [llength [dict get $column right]]) * $pitch}]
 
 # ---- LANES ----
 
-# Tracks of a channel from the top, each {left-half nets, right-half nets, nets across}
+# The listed order first, a shield as an empty track and a pair that keeps to its own halves on
+# one track under its left net, then any net not listed
 proc tracks {channel} {
-    set tracks {}
-    set done {}
-    dict for {net sides} [dict get $::sidesof $channel] {
-        if {[paired $net]} continue
-        lappend tracks [list {} {} $net]
+    set listed [dict get $::order $channel]
+    set groups {}
+    set placed {}
+    foreach net $listed {
+        if {$net eq "shield"} {
+            lappend groups {}
+            continue
+        }
+        if {![dict exists $::sidesof $channel $net]} continue
+        set group [list $net]
+        if {[dict exists $::partner $net]} {
+            set other [dict get $::partner $net]
+            if {$other ni $listed && [dict exists $::sidesof $channel $other]} {lappend group $other}
+        }
+        lappend groups $group
+        lappend placed {*}$group
     }
-    foreach {a b} $::mirrored {
-        foreach {l r} [list $a $b $b $a] {
-            set left [expr {[dict exists $::sidesof $channel $l left] ? $l : ""}]
-            set right [expr {[dict exists $::sidesof $channel $r right] ? $r : ""}]
-            if {$left ne "" || $right ne ""} {lappend tracks [list $left $right {}]}
+    foreach net [lsort [dict keys [dict get $::sidesof $channel]]] {
+        if {$net ni $placed} {lappend groups [list $net]}
+    }
+    return [order_tracks $channel $groups]
+}
+
+# A riser from the row above a channel and one from the row below cannot share an x where their
+# heights overlap, so the upper one's lane must lie higher. Tracks are sorted to meet every such
+# pair, keeping the listed order where they leave a choice.
+proc order_tracks {channel groups} {
+    set rank {}
+    set i 0
+    foreach g $groups {
+        foreach net $g {dict set rank $net $i}
+        incr i
+    }
+    set before {}
+    foreach {upper lower} [dict get $::clashes $channel] {
+        if {![dict exists $rank $upper] || ![dict exists $rank $lower]} continue
+        set a [dict get $rank $upper]
+        set b [dict get $rank $lower]
+        if {$a == $b} {error "channel $channel: $upper and $lower share a track but clash"}
+        dict lappend before $b $a
+    }
+    set sorted {}
+    set left [lsearch -all [lrepeat [llength $groups] 0] 0]
+    while {[llength $left]} {
+        set pick ""
+        foreach t $left {
+            set ready 1
+            if {[dict exists $before $t]} {
+                foreach u [dict get $before $t] {
+                    if {$u ni $sorted} {set ready 0}
+                }
+            }
+            if {$ready} {set pick $t; break}
+        }
+        if {$pick eq ""} {error "channel $channel: risers clash both ways"}
+        lappend sorted $pick
+        set left [lsearch -all -inline -not $left $pick]
+    }
+    set wrong {}
+    foreach {upper lower} [dict get $::clashes $channel] {
+        if {[dict exists $rank $upper] && [dict exists $rank $lower] && [dict get $rank $upper] > [dict get $rank $lower]} {
+            lappend wrong "$upper over $lower"
         }
     }
-    return $tracks
+    if {[llength $wrong]} {error "channel $channel: risers clash unless [join [lsort -unique $wrong] {, }]"}
+    return $groups
 }
 
-# The lanes of a channel under ytop, returning the last lane's y
-proc lanes {channel ytop} {
-    set groups {left {} right {} across {}}
-    foreach t [tracks $channel] {
-        lassign $t left right across
-        dict lappend groups left $left
-        dict lappend groups right $right
-        dict lappend groups across $across
-    }
-    foreach key {left right across} suffix {L R X} {
-        set y [lay::lanes $channel$suffix $ytop $::pitch [dict get $groups $key]]
-    }
-    return $y
-}
-
-# ---- DEVICE ROWS ----
+# ---- DRAWING ----
 
 set y 0.0
 set rings {}
-foreach {row tap bulk items} $rows {
-    set y [lanes $row $y]
-    set ringtop [expr {$y - $pitch - 0.3}]
-    lassign [dict get $plan $row] placed rx
-    set top -1e9
-    set bottom 1e9
-    foreach p $placed {
-        lassign [lay::bbox [cell_of [lindex $p 1]]] x1 y1 x2 y2
-        set top [expr {max($top, $y2)}]
-        set bottom [expr {min($bottom, $y1)}]
+foreach {kind name} $stack {
+    if {$kind eq "channel"} {
+        dict set channeltop $name [expr {$y + $pitch - 0.8}]
+        set y [lay::lanes $name [expr {$y + $pitch - 0.8}] $pitch [tracks $name]]
+        set y [expr {$y - 0.8}]
+    } elseif {$name eq "caps"} {
+        set ringtop $y
+        set ypin [expr {$y - 0.9}]
+        set platetop [expr {$ypin - 1.6}]
+        set lowest $platetop
+        foreach c $capplan {
+            lassign $c cap w l top bottom x mirror
+            set yc [expr {$platetop - $l / 2.0 - 0.6}]
+            lay::mim $cap $w $x $yc $ypin $top $bottom $caprow $mirror $l 1
+            set lowest [expr {min($lowest, $yc - $l / 2.0 - 0.6)}]
+        }
+        set ringbottom [expr {$lowest - 1.0}]
+        lay::ring ptap -$caprx $ringbottom $caprx $ringtop
+        lappend rings [list caps $caprx $ringtop $ringbottom]
+        set y $ringbottom
+    } else {
+        lassign [dict get $rowinfo $name] tap bulk items
+        lassign [dict get $plan $name] placed rx
+        set ringtop $y
+        set top -1e9
+        set bottom 1e9
+        foreach p $placed {
+            lassign [lay::bbox [cell_of [lindex $p 1]]] x1 y1 x2 y2
+            set top [expr {max($top, $y2)}]
+            set bottom [expr {min($bottom, $y1)}]
+        }
+        set yc [expr {$ringtop - 1.2 - $top}]
+        foreach p $placed {
+            lassign $p item spec mirror origin
+            lassign $spec model w l nf nets
+            lay::mos [string map {. _} $item] $model $w $l $nf $origin $yc $nets row$name $mirror
+        }
+        set ringbottom [expr {$yc + $bottom - 0.8}]
+        lay::ring $tap -$rx $ringbottom $rx $ringtop
+        lappend rings [list $name $rx $ringtop $ringbottom]
+        set y [expr {$ringbottom - 1.0}]
     }
-    set yc [expr {$ringtop - 1.2 - $top}]
-    foreach p $placed {
-        lassign $p item spec mirror origin
-        lassign $spec model w l nf nets
-        lay::mos [string map {. _} $item] $model $w $l $nf $origin $yc $nets $row $mirror
-    }
-    set ringbottom [expr {$yc + $bottom - 0.8}]
-    lay::ring $tap -$rx $ringbottom $rx $ringtop
-    foreach x [list [expr {-$rx + 0.15}] [expr {$rx - 0.15}]] {
-        lay::stack $x [expr {$ringtop - 0.15}] 1 2
-        lay::pin $bulk $row $x [expr {$ringtop - 0.15}]
-    }
-    set y [expr {$ringbottom - 0.8}]
 }
+set edge [expr {$y - 0.6}]
 
-# ---- CAPACITORS ----
-
-# Plates' upper edges aligned, so that every tab ends at one height
-set y [lanes $caprow $y]
-set ypin [expr {$y - $pitch - 0.6}]
-set platetop [expr {$ypin - 1.6}]
-set lowest $platetop
-foreach c $capplan {
-    lassign $c name w l top bottom x mirror
-    set yc [expr {$platetop - $l / 2.0 - 0.6}]
-    lay::mim $name $w $x $yc $ypin $top $bottom $caprow $mirror $l 1
-    set lowest [expr {min($lowest, $yc - $l / 2.0 - 0.6)}]
+# supply pins on the side of the ring that faces the lane, a second lane further in
+foreach ring $rings {
+    lassign $ring name rx ringtop ringbottom
+    foreach {net ch} [dict get $ringpins $name] {
+        set ly [dict get $lay::lanes $ch $net]
+        set yp [expr {$ly > $ringtop ? $ringtop - 0.15 : $ringbottom + 0.15}]
+        set inset [expr {[string index $net end] eq "2" ? 0.85 : 0.15}]
+        foreach x [list [expr {-$rx + $inset}] [expr {$rx - $inset}]] {
+            lay::stack $x $yp 1 2
+            lay::pin $net $ch $x $yp
+        }
+    }
 }
 
 # ---- WIRING ----
 
-# every pin to its half's lane, or to the lane across
+# device pins to their net's channel
 set pins {}
 foreach p $lay::pins {
     lassign $p net channel x y level
-    if {[paired $net]} {
-        set key $channel[expr {$x < 0 ? "L" : "R"}]
-    } else {
-        set key ${channel}X
-    }
-    lappend pins [list $net $key $x $y $level]
+    if {[regexp {^row(\d+)$} $channel -> row]} {set channel [channel_of $row $net]}
+    lappend pins [list $net $channel $x $y $level]
 }
 set lay::pins $pins
 
-# lanes out to their trunks
-set ends {}
-dict for {channel byNet} $sidesof {
-    dict for {net sides} $byNet {
-        foreach side {left right} {
-            if {![dict exists $trunkx "$net $side"]} continue
-            if {[paired $net]} {
-                if {![dict exists $sides $side]} continue
-                set key $channel[string toupper [string index $side 0]]
-            } else {
-                set key ${channel}X
-            }
-            set x [dict get $trunkx "$net $side"]
-            set ly [dict get $lay::lanes $key $net]
-            lay::extend $key $net $x
-            lay::square via3 $x $ly 0.1
-            dict lappend ends "$net $side" $ly
-        }
+# every pair's lanes mirror images of each other, every other lane symmetric about the axis
+set reach {}
+foreach p $lay::pins {
+    lassign $p net channel x
+    dict lappend reach "$channel $net" $x
+}
+dict for {net place} $trunkx {
+    foreach ch [dict get $channelsof $net] {
+        dict for {side x} $place {dict lappend reach "$ch $net" $x}
+    }
+}
+dict for {key xs} $reach {
+    lassign $key ch net
+    set image [expr {[dict exists $partner $net] ? [dict get $partner $net] : $net}]
+    if {![dict exists $reach "$ch $image"]} continue
+    foreach x [dict get $reach "$ch $image"] {lay::extend $ch $net [expr {-$x}]}
+}
+
+# trunks: the first side's through lay::connect, the second's drawn here
+dict for {net place} $trunkx {
+    set side [lindex [dict keys $place] 0]
+    lay::trunk $net [dict get $place $side] [expr {$net in $ports ? $edge : ""}]
+    if {[dict size $place] == 2} {
+        foreach ch [dict get $channelsof $net] {lay::extend $ch $net [dict get $place right]}
     }
 }
 lay::connect
 
-# bridges, each pair between a vss and a vdd line
-set y [expr {$lowest - 1.0}]
-set shields {vss vdd}
-set order {}
-foreach {a b} $bridged {lappend order [lindex $shields [expr {[llength $order] / 3 % 2}]] $a $b}
-lappend order [lindex $shields [expr {[llength $order] / 3 % 2}]]
-foreach net $order {
-    set x1 [dict get $trunkx "$net left"]
-    set x2 [dict get $trunkx "$net right"]
-    lay::hwire m4 $y $x1 $x2
-    foreach x [list $x1 $x2] side {left right} {
-        lay::square via3 $x $y 0.1
-        dict lappend ends "$net $side" $y
+# shields: vss across, tied to both vss trunks
+foreach {kind ch} $stack {
+    if {$kind ne "channel"} continue
+    set ytop [expr {[dict get $channeltop $ch]}]
+    set i 0
+    foreach group [tracks $ch] {
+        incr i
+        if {[llength $group]} continue
+        set ys [expr {$ytop - $i * $pitch}]
+        lassign [dict values [dict get $trunkx vss]] x1 x2
+        lay::hwire m4 $ys $x1 $x2
+        foreach x [list $x1 $x2] {
+            lay::square via3 $x $ys 0.1
+            lay::vwire m3 $x $ys [dict get $lay::lanes $ch vss]
+        }
     }
-    set y [expr {$y - $pitch}]
 }
-set edge [expr {$y - 0.4}]
 
-dict for {piece ys} $ends {
-    lassign $piece net side
+# two risers of one net closer than a riser's spacing are joined at their lane
+set byLane {}
+foreach p $lay::pins {
+    lassign $p net channel x
+    dict lappend byLane "$channel $net" $x
+}
+dict for {key xs} $byLane {
+    lassign $key channel net
+    set ly [dict get $lay::lanes $channel $net]
+    set xs [lsort -real $xs]
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+        if {$b - $a > 0.01 && $b - $a < 0.6} {lay::hwire m3 $ly $a $b}
+    }
+}
+dict for {net place} $trunkx {
+    if {[dict size $place] < 2} continue
+    set x [dict get $place right]
+    set ys {}
+    foreach ch [dict get $channelsof $net] {
+        set ly [dict get $lay::lanes $ch $net]
+        lay::square via3 $x $ly 0.1
+        lappend ys $ly
+    }
     if {$net in $ports} {lappend ys $edge}
-    set x [dict get $trunkx $piece]
     lay::vwire m3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
 }
 
 # ---- PORTS ----
 
-# inputs and outputs of a pair at mirrored trunks, the rest on the left where they have one
 foreach net $ports {
-    set side [expr {[dict exists $trunkx "$net left"] ? "left" : "right"}]
-    if {$net in {inn q}} {set side right}
-    if {$net in {inp qb}} {set side left}
-    set x [dict get $trunkx "$net $side"]
+    set place [dict get $trunkx $net]
+    set x [dict get $place [lindex [dict keys $place] 0]]
     lay::port $net m3 $x [expr {$edge + 0.15}]
     puts [format "port %s: m3 at (%.3f, %.3f) um" $net $x [expr {$edge + 0.15}]]
 }
