@@ -90,7 +90,8 @@ foreach {a b} $mirrored {
 }
 
 # Lane order in each channel from the top. Each pair whose nets both cross the axis lies between
-# two quiet lanes (vss, vdd, vss2 or a shield tied to the vss trunks), so that the two nets of the
+# two quiet lanes (vss, vdd, vss2 or a shield tied to the vss trunks; vss2 is a second vss lane reached
+# through the guard ring), so that the two nets of the
 # pair see the same neighbours. The order also keeps the risers of the rows above and below a
 # channel apart (checked below).
 set order {
@@ -356,7 +357,7 @@ dict for {channel byNet} $sidesof {
     }
 }
 proc needs_trunk {net} {
-    if {$net in {vss2 vdd2}} {return 0}
+    if {$net eq "vss2"} {return 0}
     return [expr {$net in $::ports || [llength [dict get $::channelsof $net]] > 1}]
 }
 set column {left {} right {}}
@@ -410,49 +411,23 @@ proc tracks {channel} {
     foreach net [lsort [dict keys [dict get $::sidesof $channel]]] {
         if {$net ni $placed} {lappend groups [list $net]}
     }
-    return [order_tracks $channel $groups]
+    return [check_tracks $channel $groups]
 }
 
 # A riser from the row above a channel and one from the row below cannot share an x where their
-# heights overlap, so the upper one's lane must lie higher. Tracks are sorted to meet every such
-# pair, keeping the listed order where they leave a choice.
-proc order_tracks {channel groups} {
+# heights overlap, so the upper one's lane must lie higher. The order is checked, not changed, so
+# that a pair never loses its quiet neighbours unseen.
+proc check_tracks {channel groups} {
     set rank {}
     set i 0
-    foreach g $groups {
-        foreach net $g {dict set rank $net $i}
+    foreach group $groups {
+        foreach net $group {dict set rank $net $i}
         incr i
-    }
-    set before {}
-    foreach {upper lower} [dict get $::clashes $channel] {
-        if {![dict exists $rank $upper] || ![dict exists $rank $lower]} continue
-        set a [dict get $rank $upper]
-        set b [dict get $rank $lower]
-        if {$a == $b} {error "channel $channel: $upper and $lower share a track but clash"}
-        dict lappend before $b $a
-    }
-    set sorted {}
-    set left [lsearch -all [lrepeat [llength $groups] 0] 0]
-    while {[llength $left]} {
-        set pick ""
-        foreach t $left {
-            set ready 1
-            if {[dict exists $before $t]} {
-                foreach u [dict get $before $t] {
-                    if {$u ni $sorted} {set ready 0}
-                }
-            }
-            if {$ready} {set pick $t; break}
-        }
-        if {$pick eq ""} {error "channel $channel: risers clash both ways"}
-        lappend sorted $pick
-        set left [lsearch -all -inline -not $left $pick]
     }
     set wrong {}
     foreach {upper lower} [dict get $::clashes $channel] {
-        if {[dict exists $rank $upper] && [dict exists $rank $lower] && [dict get $rank $upper] > [dict get $rank $lower]} {
-            lappend wrong "$upper over $lower"
-        }
+        if {![dict exists $rank $upper] || ![dict exists $rank $lower]} continue
+        if {[dict get $rank $upper] >= [dict get $rank $lower]} {lappend wrong "$upper over $lower"}
     }
     if {[llength $wrong]} {error "channel $channel: risers clash unless [join [lsort -unique $wrong] {, }]"}
     return $groups
