@@ -1,36 +1,121 @@
-comp_trip: comparator trip point by bisection, after a decision of each sign
-* Each trial is two strobes: the first at vid = vpre sets the latch (and the comparator's memory of
-* it), the second at vid = vtest is the one judged, read at 250 ns. Each side halves +-span once a
-* trial, so eight trials over +-15 mV give 0.12 mV. alterparam and reset keep the run's mismatch draw,
-* so both bisections see the same devices. Prints trip_after_high_mv and trip_after_low_mv (the input
-* that flips the second decision), offset_mv (their mean) and hyst_mv (half their difference,
-* positive when the comparator tends to keep its last decision).
+comp_trip: comparator trip point by bisection, after a decision of each sign, driven through the summing network
+* Each trial is two strobes of the comparator on ffsum's summing node, whose far plates of C2 (x2) are
+* moved by bench sources: the first strobe at vid = vpre sets the latch (and the comparator's memory of
+* it), the second at vid = vtest is the one judged, read at 250 ns. Each side halves +-span once a trial,
+* so eight trials over +-15 mV give 0.12 mV. alterparam and reset keep the run's mismatch draw, so both
+* bisections see the same devices. Prints trip_after_high_mv and trip_after_low_mv (vid = sp - sn just
+* before the strobe that flips the second decision), offset_mv (their mean) and hyst_mv (half their
+* difference, positive when the comparator tends to keep its last decision).
+.include $ROOT/spice/ffsum.spice
 .param vpre = 20m vtest = 0 span = 15m trials = 8
+.param gain = 1 xpre = {vpre/gain} xtest = {vtest/gain}
 .csparam span = {span}
 .csparam trials = {trials}
+
+* SUPPLY AND LEVELS
 VDD vdds 0 {vdd}
 RVDD vdds vdd 1
 RVSS vss 0 1
 CDEC vdd vss 100p
+VCMS cms 0 0.55
+RCM cms vcm 50
+VCIS cis 0 0.25
+RCI cis vcmi 50
+VCOS cos 0 0.35
+RCO cos vcmo 50
+VTP tp 0 0.675
+VTN tn 0 0.425
+
+* INPUTS
+* u at VCM, x1 at vcmo; x2 = vcmo +- xpre/2, then +- xtest/2 while the summing node is reset (70 ns)
+VINP inps 0 0.55
+RINP inps inp 1k
+VINN inns 0 0.55
+RINN inns inn 1k
+VX1P x1p 0 0.35
+VX1N x1n 0 0.35
+VX2P x2p 0 PWL(0 {0.35 + xpre/2} 70n {0.35 + xpre/2} 71n {0.35 + xtest/2})
+VX2N x2n 0 PWL(0 {0.35 - xpre/2} 70n {0.35 - xpre/2} 71n {0.35 - xtest/2})
+
+* PHASES
+* The trial starts at the end of a ph2, with the summing node reset by en and by ph2d and ph2b. A short
+* first ph1 (7-22 ns) sets the latch, and the judged strobe ends a whole ph1 (117.65-217.3 ns). The
+* edges keep comp_res's spacing: ph1d falls 2 ns after the strobe (clk = ph1b rising), en rises 25 ns
+* after it and falls with ph2d 5 ns before ph1d rises.
 VCLK clks 0 PULSE(0 {vdd} 20n 1n 1n 96.65n 195.3n)
 RCLK clks clk 50
-* vid = vpre for the first strobe (20.5 ns), moved to vtest while the comparator resets (120-140 ns)
-VIP inp 0 PWL(0 {0.25 + vpre/2} 120n {0.25 + vpre/2} 140n {0.25 + vtest/2})
-VIN inn 0 PWL(0 {0.25 - vpre/2} 120n {0.25 - vpre/2} 140n {0.25 - vtest/2})
+VPH1D ph1ds 0 PWL(0 0 7n 0 8n {vdd} 22n {vdd} 23n 0 117.65n 0 118.65n {vdd} 217.3n {vdd} 218.3n 0)
+RPH1D ph1ds ph1d 50
+VPH1DB ph1dbs 0 PWL(0 {vdd} 7n {vdd} 8n 0 22n 0 23n {vdd} 117.65n {vdd} 118.65n 0 217.3n 0 218.3n {vdd})
+RPH1DB ph1dbs ph1db 50
+VEIN eins 0 PWL(0 0 7n 0 8n {vdd} 22n {vdd} 23n 0 117.65n 0 118.65n {vdd} 217.3n {vdd} 218.3n 0)
+REIN eins ein 50
+VEINB einbs 0 PWL(0 {vdd} 7n {vdd} 8n 0 22n 0 23n {vdd} 117.65n {vdd} 118.65n 0 217.3n 0 218.3n {vdd})
+REINB einbs einb 50
+VES es 0 0
+VESB esb 0 {vdd}
+VEX ex 0 0
+VEXB exb 0 {vdd}
+VEN ens 0 PWL(0 {vdd} 2n {vdd} 3n 0 45n 0 46n {vdd} 112.65n {vdd} 113.65n 0 240.3n 0 241.3n {vdd})
+REN ens en 50
+VENB enbs 0 PWL(0 0 2n 0 3n {vdd} 45n {vdd} 46n 0 112.65n 0 113.65n {vdd} 240.3n {vdd} 241.3n 0)
+RENB enbs enb 50
+VPH2D ph2ds 0 PWL(0 {vdd} 2n {vdd} 3n 0 22.6n 0 23.6n {vdd} 112.65n {vdd} 113.65n 0 217.9n 0 218.9n {vdd})
+RPH2D ph2ds ph2d 50
+VPH2B ph2bs 0 PWL(0 {vdd} 20.6n {vdd} 21.6n 0 110.65n 0 111.65n {vdd} 215.9n {vdd} 216.9n 0)
+RPH2B ph2bs ph2b 50
 
-x1 vdd vss inp inn clk q qb ready dout comp
+* COMPARATOR AND ITS NETWORK
+* The comparator is the first instance, so that it takes the run's first mismatch draw as it did with
+* ideal sources on its pins.
+x1 vdd vss sp sn clk q qb ready dout comp
+xsum inp inn tp tn x1p x1n x2p x2n vcm vcmo vcmi ein einb es esb ex exb
++ ph1d ph1db en enb ph2d ph2b 0 vdd vss sp sn ffsum
+
 * time-step guard as in mod_pins.inc (bench only): breakpoints every 0.25 ns for 10 ns after each clk edge
 VBRK brk 0 PWL(0 0 20.00n 0 20.25n 1 20.50n 0 20.75n 1 21.00n 0 21.25n 1 21.50n 0 21.75n 1 22.00n 0 22.25n 1 22.50n 0 22.75n 1 23.00n 0 23.25n 1 23.50n 0 23.75n 1 24.00n 0 24.25n 1 24.50n 0 24.75n 1 25.00n 0 25.25n 1 25.50n 0 25.75n 1 26.00n 0 26.25n 1 26.50n 0 26.75n 1 27.00n 0 27.25n 1 27.50n 0 27.75n 1 28.00n 0 28.25n 1 28.50n 0 28.75n 1 29.00n 0 29.25n 1 29.50n 0 29.75n 1 30.00n 0 70.00n 0 117.65n 0 117.90n 1 118.15n 0 118.40n 1 118.65n 0 118.90n 1 119.15n 0 119.40n 1 119.65n 0 119.90n 1 120.15n 0 120.40n 1 120.65n 0 120.90n 1 121.15n 0 121.40n 1 121.65n 0 121.90n 1 122.15n 0 122.40n 1 122.65n 0 122.90n 1 123.15n 0 123.40n 1 123.65n 0 123.90n 1 124.15n 0 124.40n 1 124.65n 0 124.90n 1 125.15n 0 125.40n 1 125.65n 0 125.90n 1 126.15n 0 126.40n 1 126.65n 0 126.90n 1 127.15n 0 127.40n 1 127.65n 0 195.30n 0) r=0
 RBRK brk 0 1meg
-* next stage: dacgate's gates on q and qb, the pin on dout
-CLQ q vss 10f
-CLQB qb vss 10f
+
+* NEXT STAGE
+* dacgate on q, qb and ready with comp_res's loads, the pin on dout
+xdac vdd vss ph2d ready q qb en2 enb2 da dab db dbb dacgate
+CL1 en2 vss 50f
+CL2 enb2 vss 50f
+CL3 da vss 100f
+CL4 dab vss 100f
+CL5 db vss 100f
+CL6 dbb vss 100f
 CLD dout vss 10f
 
 .ic v(q)=0 v(qb)={vdd}
-.save v(q) v(qb)
+.save v(q) v(qb) v(sp) v(sn)
 .control
 setplot const
+
+* NETWORK GAIN
+* x2's step is set through the gain from x2 to vid that this draw shows for 20 mV on x2 at each sign,
+* in one sampling phase, so that vpre, vtest and span are volts at the comparator's inputs.
+let cal = 0
+foreach side 1 -1
+  let step = $side*0.02
+  set step_v = "$&step"
+  alterparam vpre = $step_v
+  reset
+  tran 1n 20n
+  let vidv = v(sp) - v(sn)
+  meas tran vidcal find vidv at=19.8n
+  let const.cal = const.cal + $side*vidcal/0.04
+  destroy
+  setplot const
+end
+if cal <= 0 | cal >= 1
+  echo "error: summing network gain $&cal outside 0 to 1"
+  quit 1
+end
+set gain_v = "$&cal"
+alterparam gain = $gain_v
+
+* BISECTION
 foreach side 1 -1
   let sgn = $side
   let pre = sgn*0.02
@@ -38,6 +123,8 @@ foreach side 1 -1
   alterparam vpre = $pre_v
   let lo = -span
   let hi = span
+  let vid_lo = 0
+  let vid_hi = 0
   let k = 0
   while k < trials
     let mid = (lo + hi)/2
@@ -45,13 +132,17 @@ foreach side 1 -1
     alterparam vtest = $mid_v
     reset
     tran 1n 250n
+    let vidv = v(sp) - v(sn)
+    meas tran vid find vidv at=215.1n
     meas tran qend find v(q) at=250n
     meas tran qbend find v(qb) at=250n
     let up = qend - qbend
     if up > 0
       let const.hi = const.mid
+      let const.vid_hi = vid
     else
       let const.lo = const.mid
+      let const.vid_lo = vid
     end
     destroy
     setplot const
@@ -62,10 +153,12 @@ foreach side 1 -1
     echo "error: trip point outside +-$&span V"
     quit 1
   end
+  * The trip is read as vid at both ends of the last step, which carries this draw's own network gain
+  * and offset rather than the capacitor ratio.
   if sgn > 0
-    let trip_after_high_mv = (lo + hi)/2*1e3
+    let trip_after_high_mv = (vid_lo + vid_hi)/2*1e3
   else
-    let trip_after_low_mv = (lo + hi)/2*1e3
+    let trip_after_low_mv = (vid_lo + vid_hi)/2*1e3
   end
 end
 let offset_mv = (trip_after_high_mv + trip_after_low_mv)/2
@@ -74,6 +167,6 @@ echo "trip_after_high_mv = $&trip_after_high_mv"
 echo "trip_after_low_mv = $&trip_after_low_mv"
 echo "offset_mv = $&offset_mv"
 echo "hyst_mv = $&hyst_mv"
-rusage time
+rusage all
 .endc
 .end

@@ -112,6 +112,12 @@ class Decks(unittest.TestCase):
             first = next(line for line in body.splitlines() if line[:1].lower() == "x")
             self.assertTrue(first.lower().startswith("xota "), deck)
 
+    def test_comparator_takes_the_first_mismatch_draw(self):
+        # the comparator must draw as it did with ideal sources on its pins, so it comes before ffsum
+        lines = (ROOT / "benches/comp_trip.sp").read_text().splitlines()[1:]
+        first = next(line for line in lines if line[:1].lower() == "x")
+        self.assertEqual(first.lower().split()[-1], "comp", first)
+
     def test_figures(self):
         text = "noise\ngain_db = 61.5\n  offset_mv = -0.25\nbad = x1\nlevel = 1e-3\n"
         self.assertEqual(blocks.figures(text), {"gain_db": 61.5, "offset_mv": -0.25, "level": 1e-3})

@@ -16,5 +16,6 @@ flow on rtl/selftest.sv; logic_flow_negative.rpt, logic_flow_no_hold.rpt, logic_
 logic_flow_no_drc.rpt are typed in (a negative slack, a missing hold line, a garbled number, a missing
 DRC section) for the parsers of benches/logic_flow.py.
 
-comp_ideal.spice is a comparator stand-in with a set trip point and hysteresis (B-sources), typed in
-for the known-answer tests of benches/comp_trip.sp's bisection (tests/test_comp_trip.py).
+comp_ideal.spice is a clocked comparator stand-in with a set trip point and hysteresis (B-sources),
+and ffsum_ideal.spice a summing network with a set gain and offset from x2 and an idle dacgate, typed
+in for the known-answer tests of benches/comp_trip.sp's bisection (tests/test_comp_trip.py).
