@@ -1,7 +1,7 @@
 comp_trip: comparator trip point by bisection, after a decision of each sign, driven through the summing network
 * Each trial is two strobes of the comparator on ffsum's summing node, whose far plates of C2 (x2) are
 * moved by bench sources: the first strobe at vid = vpre sets the latch (and the comparator's memory of
-* it), the second at vid = vtest is the one judged, read at 250 ns. Each side halves +-span once a trial,
+* it), the second at vid = vtest is the one judged, read at 240 ns. Each side halves +-span once a trial,
 * so eight trials over +-15 mV give 0.12 mV. alterparam and reset keep the run's mismatch draw, so both
 * bisections see the same devices. Prints trip_after_high_mv and trip_after_low_mv (vid = sp - sn just
 * before the strobe that flips the second decision), offset_mv (their mean) and hyst_mv (half their
@@ -41,7 +41,8 @@ VX2N x2n 0 PWL(0 {0.35 - xpre/2} 70n {0.35 - xpre/2} 71n {0.35 - xtest/2})
 * The trial starts at the end of a ph2, with the summing node reset by en and by ph2d and ph2b. A short
 * first ph1 (7-22 ns) sets the latch, and the judged strobe ends a whole ph1 (117.65-217.3 ns). The
 * edges keep comp_res's spacing: ph1d falls 2 ns after the strobe (clk = ph1b rising), en rises 25 ns
-* after it and falls with ph2d 5 ns before ph1d rises.
+* after it and falls with ph2d 5 ns before ph1d rises. The run ends at 240 ns, before en would reset the
+* summing node after the judged strobe.
 VCLK clks 0 PULSE(0 {vdd} 20n 1n 1n 96.65n 195.3n)
 RCLK clks clk 50
 VPH1D ph1ds 0 PWL(0 0 7n 0 8n {vdd} 22n {vdd} 23n 0 117.65n 0 118.65n {vdd} 217.3n {vdd} 218.3n 0)
@@ -56,9 +57,9 @@ VES es 0 0
 VESB esb 0 {vdd}
 VEX ex 0 0
 VEXB exb 0 {vdd}
-VEN ens 0 PWL(0 {vdd} 2n {vdd} 3n 0 45n 0 46n {vdd} 112.65n {vdd} 113.65n 0 240.3n 0 241.3n {vdd})
+VEN ens 0 PWL(0 {vdd} 2n {vdd} 3n 0 45n 0 46n {vdd} 112.65n {vdd} 113.65n 0)
 REN ens en 50
-VENB enbs 0 PWL(0 0 2n 0 3n {vdd} 45n {vdd} 46n 0 112.65n 0 113.65n {vdd} 240.3n {vdd} 241.3n 0)
+VENB enbs 0 PWL(0 0 2n 0 3n {vdd} 45n {vdd} 46n 0 112.65n 0 113.65n {vdd})
 RENB enbs enb 50
 VPH2D ph2ds 0 PWL(0 {vdd} 2n {vdd} 3n 0 22.6n 0 23.6n {vdd} 112.65n {vdd} 113.65n 0 217.9n 0 218.9n {vdd})
 RPH2D ph2ds ph2d 50
@@ -77,14 +78,11 @@ VBRK brk 0 PWL(0 0 20.00n 0 20.25n 1 20.50n 0 20.75n 1 21.00n 0 21.25n 1 21.50n 
 RBRK brk 0 1meg
 
 * NEXT STAGE
-* dacgate on q, qb and ready with comp_res's loads, the pin on dout
-xdac vdd vss ph2d ready q qb en2 enb2 da dab db dbb dacgate
-CL1 en2 vss 50f
-CL2 enb2 vss 50f
-CL3 da vss 100f
-CL4 dab vss 100f
-CL5 db vss 100f
-CL6 dbb vss 100f
+* q, qb and ready carry dacgate's input capacitance, dout the pin. The cell itself is left out: it was a
+* quarter of the devices, and its output chain sent every trial's operating point into gmin stepping.
+CLQ q vss 2f          $ dacgate's gate charge over a 1.2 V swing, 1.5-2.0 fF a pin at tt
+CLQB qb vss 2f
+CLR ready vss 2f
 CLD dout vss 10f
 
 .ic v(q)=0 v(qb)={vdd}
@@ -131,11 +129,11 @@ foreach side 1 -1
     set mid_v = "$&mid"
     alterparam vtest = $mid_v
     reset
-    tran 1n 250n
+    tran 1n 240n 0 5n
     let vidv = v(sp) - v(sn)
     meas tran vid find vidv at=215.1n
-    meas tran qend find v(q) at=250n
-    meas tran qbend find v(qb) at=250n
+    meas tran qend find v(q) at=240n
+    meas tran qbend find v(qb) at=240n
     let up = qend - qbend
     if up > 0
       let const.hi = const.mid

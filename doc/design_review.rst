@@ -287,7 +287,7 @@ only cost or clarity suffers. Figures not met stand in ``signoff/pending`` with 
      - low
      - comp_offset drives the comparator through ffsum, as comp_res does.
      - comp_offset, row comp_offset. Changed: the trips are read as the summing node's vid, with
-       dacgate and the DOUT load on the outputs (design notes, "comp").
+       dacgate's input capacitance and the DOUT load on the outputs (design notes, "CI time").
    * - DR-28
      - After the cost round the modulator still takes 1845 Newton iterations and 541 points a cycle
        at tt (ratio about 1.0 to b1043dd) and CI about 500 CPU minutes, over four hours on a 2-core

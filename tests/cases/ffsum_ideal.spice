@@ -5,13 +5,3 @@
 Bp outp vss V = v(vcmi, vss) + u(v(ph1d, vss) - 0.6) * (knet * v(x2p, x2n) + vnet) / 2
 Bn outn vss V = v(vcmi, vss) - u(v(ph1d, vss) - 0.6) * (knet * v(x2p, x2n) + vnet) / 2
 .ends
-
-* DAC gate stand-in: its inputs draw nothing, its outputs idle
-.subckt dacgate vdd vss ph2d ready q qb en enb da dab db dbb
-R1 en vss 1meg
-R2 enb vss 1meg
-R3 da vss 1meg
-R4 dab vss 1meg
-R5 db vss 1meg
-R6 dbb vss 1meg
-.ends

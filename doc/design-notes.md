@@ -733,6 +733,43 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   of 3.176 mV, against 3.179 mV from the ramp (`signoff sim`, outside CI); the whole sign-off of 2296651
   gives 3.176 mV. Its arithmetic is tested on a stand-in comparator with a set trip point and
   hysteresis (tests/test_comp_trip.py).
+- With comp_offset on ffsum (commit df7228c), every trial's operating point went through dynamic
+  gmin stepping (about 185 Newton iterations). Cause: dacgate's output chain (enx, en, da, db) started
+  from zero. A nodeset on its en output alone gives about 50 iterations, and without the cell the
+  operating point converges directly in 33.
+- We load q, qb and ready with 2 fF each instead of dacgate, as the deck before loaded q and qb with
+  plain capacitors. The cell alone, its pins swung through 1.2 V in a transient at tt, takes
+  1.5-2.0 fF a pin with ph2d low or high. This drops 24 of the 93 MOS.
+- A trial now runs `tran 1n 240n 0 5n`. The 5 ns step limit (1 ns before, set by the step) thins the
+  quiet parts of ph1 and ph2. The run ends 24.7 ns after the judged strobe, before en resets the
+  summing node.
+- One trial of draw 1 now takes 776 points and 2294 Newton iterations, against 1007 and 3015. Of those
+  points, 611 lie in the time-step guard's three windows (20, 117.65 and 215.3 ns), which are unchanged.
+  Without the guard the same trial takes 312 points (not kept).
+- Cost, measured side by side with df7228c (the decks that `signoff sim` writes, one ngspice on each,
+  tt, draws 1-3, machine load 18-20). CPU a sample is user plus system time.
+
+  | bench | df7228c | now | ratio |
+  |---|---|---|---|
+  | comp_offset, first pair of runs | 30.6 s | 16.8 s | 0.55 |
+  | comp_offset, second pair of runs | 24.7 s | 14.3 s | 0.58 |
+  | model_mc's search (the same decks at span = 16m, trials = 4) | 15.3 s | 8.1 s | 0.53 |
+  | model_mc, cpu_s (`signoff sim ... model_mc --corner tt --samples 2`) | 13.6-14.0 s | 8.0-8.2 s | 0.59 |
+
+- Applied to df7228c's earlier figures of 37.4 s and 16-19 s a sample, this is about 21 s and
+  9-11 s, which misses the 15 s and 7 s targets. What is left is mostly the guard and alterparam with
+  reset, which re-reads the kit's libraries (about 0.18 s a trial, 18 times a sample).
+- Figures on draws 1-3 (`signoff sim signoff/pelsupplymod.toml comp_offset --corner tt --samples 3`):
+  offset_mv 1.4906, 0.6105 and -4.4454, against 1.4881, 0.5869 and -4.4273 before, and hyst_mv
+  -0.0013 to -0.0016 against -0.0012 to -0.0015. On draw 2 every trial took the same decision as
+  before, and vid read 24 uV higher in each. Of that, 8.5 uV comes from the step limit and the start,
+  and 15 uV from the load.
+- Tried and not kept:
+  - Moving x2's PWL sources with `alter` instead of alterparam and reset gave the same figures within
+    0.3 uV and saved about 10 %.
+  - The network gain's own phase (two 20 ns runs) costs about 5 % of a sample. The first strobe of
+    the search cannot replace it, because side +1's first trial needs the gain for its pre level. The
+    network offset after the long ph1 also differs from the short phase's by 0.13-0.33 mV.
 - The whole sign-off of 2026-12-24 on commit 6b8b522 took 6568 s (.ci/run, 8 cores), against 3954 s
   before the model and the logic. model_mc's 200 samples (56 CPU minutes) were started before the
   transistor benches of the project's own rows, which then ran last, and `make sndr-long` ran beside

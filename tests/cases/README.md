@@ -17,5 +17,5 @@ logic_flow_no_drc.rpt are typed in (a negative slack, a missing hold line, a gar
 DRC section) for the parsers of benches/logic_flow.py.
 
 comp_ideal.spice is a clocked comparator stand-in with a set trip point and hysteresis (B-sources),
-and ffsum_ideal.spice a summing network with a set gain and offset from x2 and an idle dacgate, typed
-in for the known-answer tests of benches/comp_trip.sp's bisection (tests/test_comp_trip.py).
+and ffsum_ideal.spice a summing network with a set gain and offset from x2, typed in for the
+known-answer tests of benches/comp_trip.sp's bisection (tests/test_comp_trip.py).
