@@ -255,8 +255,9 @@ lappend tsw_nmos {nmos 1 0.5  2 outp rst outn}   ;# xr_o, swnl2 (0.5 um long)
 lappend tsw_nmos {nmos 1 0.13 1 vg_n rst vcmi}   ;# xr_n, swn
 lappend tsw_nmos {nmos 1 0.13 4 ts_n ph2 vg_n}   ;# xs2_n, swn4
 lappend tsw_nmos {nmos 1 0.13 2 ts_n ph1 vcmi}   ;# xs1_n, swn2
-# each virtual ground's lane lies next to a quiet one
-set tsw_lanes {vg_p vcmi ts_p ph1 ph2 rst ts_n outp outn vss vg_n}
+# Each virtual ground's lane lies next to a quiet one. ph1 runs between the two top plates so that
+# both take the same charge from its fall: with ph1 beside ts_p alone the modulator had a 6 mV offset.
+set tsw_lanes {vg_p vcmi ts_p ph1 ts_n rst outp outn ph2 vss vg_n}
 lassign [int1::group $tsw_nmos {} vss {} $tsw_lanes 2.0] tsw_right tsw_lane tsw_top
 set tsw_width [expr {$tsw_right + 0.5}]
 foreach net $tsw_lanes {
@@ -349,8 +350,8 @@ set ya [expr {0.5 + $tsw_top + 6.0}]
 set y0 [expr {$ya + 7.345}]
 set yr_edge [expr {$y0 + 6 * $pitch_y + 7.345}]
 
-# right buses (metal3)
-set right_nets {vdd vss vg_p vg_n ts_p ts_n outp outn vcmi ph1 ph2 rst}
+# right buses (metal3), mirrored about vcmi so that ts_p and ts_n have like neighbours
+set right_nets {vdd vg_p ts_p vcmi ts_n vg_n vss outp outn rst ph1 ph2}
 set xr [expr {$xr_edge + 2.0}]
 # the virtual grounds get 1.2 um more on either side, against the sidewall coupling of a long bus
 foreach net $right_nets {

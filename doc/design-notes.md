@@ -571,6 +571,69 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   0.0044 % at ss_cold 90 ns after the phase opens (0.013 % at ss_hot before); with the DAC closing
   23 ns late 0.0005 % and 0.0086 %; small-step tau 9.7 ns and large-step slew 45.5 V/us at ss_hot.
 
+## dc transfer
+- The whole sign-off of 44236a4 read mod_dc's mean 0.01-0.02 FS above the input at both signs (0.02 FS
+  at ff_cold, u = -0.5, and at tt, u = -0.6 and 0), where the ideal loop's mean over the same 200
+  cycles is exact. One decision in 200 cycles is 0.01 FS, so we read the error from int1's held output
+  instead. Each cycle x1[k] - x1[k-1] = k1 (u - v[k]) Vref + k1 e, with x1 held 1 ns before each rising
+  CLK edge and v[k] the bit that DOUT gives at that edge, so every step gives e, the error referred to
+  the differential input. A fit of e against the step separates a constant offset from a term that
+  follows the step (the step term below, which scales k1 and does not move the mean).
+- In the 24 mod_dc runs of a whole sign-off of the same sources, whose figures are those of the
+  sign-off of 44236a4 (extracted int1, schematic elsewhere, 200 steps each), the offset was:
+
+  | corner | offset over u = -0.8 to +0.8 | in FS |
+  |---|---|---|
+  | tt | +5.5 to +6.3 mV | +0.011 to +0.013 |
+  | ss_hot | +4.6 to +5.2 mV | +0.009 to +0.010 |
+  | ss_cold | +4.7 to +5.4 mV | +0.009 to +0.011 |
+  | ff_cold | +6.4 to +7.4 mV | +0.013 to +0.015 |
+
+  It rises by about 0.5 mV a FS with u. That is the 0.09 % of Vref that the references lose across
+  the bench's 50 ohm (4.3 uA each in the operating point, mostly tdiv), 0.0007 FS at 0.8 FS.
+- A 621-cycle copy of mod_dc at tt (`signoff sim` on a scratch copy of signoff/pelsupplymod.toml,
+  extracted int1, one core a run, 3.7 s of CPU a cycle) gave means of 0.5100 and -0.4900 in each of
+  the three 200-cycle windows after cycle 20 and over all 600 cycles, so +0.0100 FS at both signs. Its
+  fit over 601 steps gives +6.13 mV (+0.0123 FS) at u = +0.5 and +5.63 mV (+0.0113 FS) at u = -0.5.
+  The model (model/loop.py, ideal but for offset1 set to those offsets) gives +0.010 to +0.020 FS
+  over 200 cycles after 20, +0.0115 to +0.0131 FS over 2600 cycles, and 0.000 FS with no offset.
+- 60-cycle copies of mod_dc at tt, u = +0.5, fitted over the last 50 steps (about 0.015 mV of
+  statistical error each):
+
+  | int1 in the run | offset | step term |
+  |---|---|---|
+  | extracted, as signed off (221-cycle run above) | +6.13 mV | -0.0095 |
+  | schematic (`--schematic`, OTA1 too) | +0.27 mV | -0.0102 |
+  | extracted, every top-plate coupling made equal on both sides with added capacitors | +0.16 mV | -0.0026 |
+  | extracted, only 5.75 fF from ph1 to ts_n added | +0.18 mV | -0.0095 |
+  | extracted, lanes reordered (kept, see below) | +0.05 mV | -0.0167 |
+
+- Cause: int1's layout, so a circuit error and not a bench artefact. In the top-plate switch cell the
+  lane of ts_p (Cs1's top plate, P side) ran beside ph1 and that of ts_n beside rst, which gave ts_p
+  6.51 fF to ph1 against 0.76 fF on ts_n (merged extraction). Each cycle ph1's fall leaves that extra
+  charge on the ts_p island, and ph2 carries it into vg_p. The offset, 6.7 fC a cycle on 1.1 pF, is
+  nearly 5.75 fF times the whole 1.2 V of ph1, so the switch gives back little of it before it
+  opens. The schematic run bounds the other suspects (the bench's source impedances, the input and
+  DAC switches' charge, the DAC gating, OTA1's own offset) to 0.27 mV together. The comparator's
+  offset only moves x2.
+- Fix: the top-plate switch cell's lanes are now vg_p vcmi ts_p ph1 ts_n rst outp outn ph2 vss vg_n
+  (ph1 between the two top plates, each also beside a quiet net) and the right-hand buses vdd vg_p
+  ts_p vcmi ts_n vg_n vss outp outn rst ph1 ph2, mirrored about vcmi. ts_p and ts_n carry 5.85 and
+  6.16 fF to ph1 and under 1.1 fF to either output (ts_n had 16.3 fF to outp). The virtual grounds
+  carry 120.3 / 135.1 fF (119.8 / 133.5 fF before) and the area is unchanged. A first reorder put
+  each top plate beside its own output and gave -0.38 mV with a step term of -0.031, so it was not
+  kept. The remaining step term (-0.017 against -0.010 on the schematic) lowers k1 by 0.4 %.
+- After the fix, `signoff run signoff/int1.toml` passes DRC, LVS, the fault and the area goal
+  (49,459 um2); int1_settling reads 0.0014 % at ss_hot and 0.0019 % at ss_cold (0.0051 and 0.0044 %
+  before), and with the DAC 23 ns late 0.0041 % and 0.0169 %. The 60-cycle copies give offsets of
+  +0.05 mV (tt, u = +0.5), -0.45 mV (tt, u = -0.5) and +0.02 mV (ss_hot, u = +0.5), all within
+  0.001 FS.
+- The 221-cycle mod_dc at ff_cold, u = -0.5, the dc_transfer row's worst point before (`signoff sim
+  signoff/pelsupplymod.toml mod_dc --corner ff_cold --at u=-0.5 --samples 0`), reads err_fs 0.00 FS
+  (0.02 FS before) with an offset of -0.57 mV, sum_cm_v 0.2466 V and x1_peak_v 0.190 V (0.2470 V
+  and 0.169 V before). The whole sign-off's other modulator runs, the +-0.8 FS points of int1_swing
+  among them, were not repeated.
+
 ## corner crossings
 - `make crossings` (tools/crossings.toml) ran each block's shortest bench once at ss 1.32 V -20 C,
   ff 1.08 V 110 C, ff 1.32 V 110 C, ss MOS with bcs passives (1.08 V, -20 C) and ff MOS with wcs
