@@ -73,9 +73,6 @@ x1 vdd vss sp sn clk q qb ready dout comp
 xsum inp inn tp tn x1p x1n x2p x2n vcm vcmo vcmi ein einb es esb ex exb
 + ph1d ph1db en enb ph2d ph2b 0 vdd vss sp sn ffsum
 
-* time-step guard as in mod_pins.inc (bench only): breakpoints every 0.25 ns for 10 ns after each clk edge
-VBRK brk 0 PWL(0 0 20.00n 0 20.25n 1 20.50n 0 20.75n 1 21.00n 0 21.25n 1 21.50n 0 21.75n 1 22.00n 0 22.25n 1 22.50n 0 22.75n 1 23.00n 0 23.25n 1 23.50n 0 23.75n 1 24.00n 0 24.25n 1 24.50n 0 24.75n 1 25.00n 0 25.25n 1 25.50n 0 25.75n 1 26.00n 0 26.25n 1 26.50n 0 26.75n 1 27.00n 0 27.25n 1 27.50n 0 27.75n 1 28.00n 0 28.25n 1 28.50n 0 28.75n 1 29.00n 0 29.25n 1 29.50n 0 29.75n 1 30.00n 0 70.00n 0 117.65n 0 117.90n 1 118.15n 0 118.40n 1 118.65n 0 118.90n 1 119.15n 0 119.40n 1 119.65n 0 119.90n 1 120.15n 0 120.40n 1 120.65n 0 120.90n 1 121.15n 0 121.40n 1 121.65n 0 121.90n 1 122.15n 0 122.40n 1 122.65n 0 122.90n 1 123.15n 0 123.40n 1 123.65n 0 123.90n 1 124.15n 0 124.40n 1 124.65n 0 124.90n 1 125.15n 0 125.40n 1 125.65n 0 125.90n 1 126.15n 0 126.40n 1 126.65n 0 126.90n 1 127.15n 0 127.40n 1 127.65n 0 195.30n 0) r=0
-RBRK brk 0 1meg
 
 * NEXT STAGE
 * q, qb and ready carry dacgate's input capacitance, dout the pin. The cell itself is left out: it was a
@@ -129,7 +126,8 @@ foreach side 1 -1
     set mid_v = "$&mid"
     alterparam vtest = $mid_v
     reset
-    tran 1n 240n 0 5n
+    * 0.5 ns step limit: with 5 ns the trips moved by up to 0.35 mV against a reltol 1e-4 run
+    tran 1n 240n 0 0.5n
     let vidv = v(sp) - v(sn)
     meas tran vid find vidv at=215.1n
     meas tran qend find v(q) at=240n

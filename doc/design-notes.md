@@ -198,6 +198,24 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   switches of a side at once (VREFP to VREFN through Cs1's bottom plate, DR-2). Fix: ready =
   NOT(spb.snb + q.qb), an AOI22: it rises only once the latch has settled. qqb_ns is 0 at every corner.
 
+- The comparator is drawn (layout/comp.tcl) with the sizes above. Its wiring puts 19.9 / 19.5 fF
+  on sp / sn, 21.1 / 21.2 fF on x1 / x2 and 29.3 / 25.8 fF on q / qb (q carries the DOUT buffer's
+  input), so comp_res on the extraction reads 17.26 ns at ss_hot, 15.28 ns at ss_cold and 10.25 ns at
+  tt (`signoff run signoff/comp.toml`; 7.15, 6.18 and 4.57 ns on the schematic), q = qb for 0 ns. The
+  2.4 times longer decision is the wiring on the four StrongARM nodes, which roughly doubles their
+  capacitance; it has not been split from any systematic offset of the drawn pair.
+- The same wiring is what lets the comparator converge without the time-step guard. Guard-free, with
+  trtol 20 as in the modulator decks and the input bisected to the trip point (comp_trip on its
+  pins, 90 mismatch draws at tt), the schematic comparator stopped in 5 draws, 3.3 to 4.5 ns into the
+  judged decision, and in 2 draws with 15 fF added on sp and sn. The drawn comparator stopped in
+  none of 90 draws at tt and 60 at ss_hot, and comp_offset through ffsum ran all 30 draws at tt and
+  at ss_hot guard-free. A schematic copy with 30 fF on sp and sn, the reset devices on a delayed
+  clock (so that the tail is off before the reset starts) and the gates after the latch at
+  L = 0.5 um also ended all 90 draws but resolved in 14.15 ns at ss_hot on the schematic, which the
+  drawn wiring would push past 20 ns, so the drawn comparator keeps the sizes above. In the whole
+  modulator the comparator can still start a stop without the guard when it decides a near-zero
+  input slowly (section "simulation").
+
 ## ffsum
 - First top-level run: the summing node, floating in the operating point, sat at 0.88 V, above the
   PMOS comparator's input range. The comparator never decided, so ready and en never rose, so the node
@@ -525,6 +543,33 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   against 0.91 of the devices. The 0.6 of the budget needs the guard gone, which waits for the
   comparator.
 
+- Guard-free runs with the comparator drawn. 60-cycle copies of mod_dc (`signoff sim` on scratch
+  configurations, the deck without vbrk, tran to 12.1288 us, int1, OTA1 and the comparator extracted
+  unless noted, 63 cycles with the reset, up to eight runs on the machine). A run set is u = +0.5 at
+  tt, ss_hot, ss_cold and ff_cold and the three mismatch draws of dc_transfer_mismatch at tt unless
+  noted. The origin is the block whose nodes left the -0.6..2.6 V band first in the failing Newton
+  attempt, read as before from a rerun with the instrumented PSP 103.
+
+  | comparator, clock generator, setting | runs | stopped | where and origin |
+  |---|---|---|---|
+  | schematic with 30 fF on sp and sn, delayed reset clock, gates after the latch at L = 0.5 um; production clkgen (4 corners with 3 draws each) | 16 | 4 | ff_cold draws 1-3, 4.3-4.4 ns after the rising CLK edge (ph1's rise): clkgen (n1, a1, fb2, ph1b) first; ss_cold, 7.3 ns after the falling edge (ph2's rise): clkgen (fb1, a2, d2) |
+  | drawn; production clkgen | 7 | 1 | tt draw 1, 0.34 ns after the falling CLK edge: clkgen's input stage (clk_i, n1), then ph1 |
+  | drawn; clkgen with 19 fF on d1, d2, fb1 and fb2 | 7 | 0 | - |
+  | drawn; clkgen with those and 10 fF on clkb_i, clk_i, n1 and n2 | 7 | 0 | - |
+  | the same, u = -0.8, -0.5, 0 and +0.8 at the four corners (stopped after 13 had ended) | 15 | 2 | ss_hot u = -0.5 and ss_cold u = +0.8, 122-125 ns, in the reset, 15-18 ns after the strobe: the comparator's DOUT buffer (doutb) while q resolved a near-zero input |
+  | drawn; production clkgen; trtol 7 (the default) | 7 | 0 | 2043 iterations and 473 points a cycle at tt, against 1839 and 540 with the guard |
+
+  Guard-free, the drawn comparator took 1516 iterations and 304 points a cycle at tt (95516 and
+  19151 over 63 cycles), 0.82 of the guarded run's iterations. The clock generator's capacitors
+  moved the non-overlap gap to 3.00 ns at ff_cold and 5.87 ns at ss_cold (2.52 and 4.34 ns before,
+  clk_gap, schematic), so they would need shorter RC delays as well. The stops show that without
+  the guard the run fails wherever a fast stage switches inside a step that grew long before it:
+  clkgen's RC-timed edges and its input stage at a CLK edge, and the comparator's DOUT buffer after
+  a slow decision. With the reset holding int1, int2 and the summing node, every strobe of the
+  reset sees a near-zero input. A whole sign-off runs about 8000 modulator cycles, and these sets
+  show a stop every few hundred, so the modulator decks keep the guard. comp_trip, whose comparator
+  is clocked by a bench source and drives no clock generator, drops it (section "CI time").
+
 ## layout
 - OTA1 (layout/ota1.tcl) and int1 (layout/int1.tcl, OTA1 as its subcell) are drawn with the kit's
   devices placed and wired by the scripts. Magic writes a device a finger (OTA1 196 fingers, int1 270),
@@ -570,6 +615,29 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
 - int1_settle on the new extraction (`signoff run signoff/int1.toml`): 0.0051 % at ss_hot and
   0.0044 % at ss_cold 90 ns after the phase opens (0.013 % at ss_hot before); with the DAC closing
   23 ns late 0.0005 % and 0.0086 %; small-step tau 9.7 ns and large-step slew 45.5 V/us at ss_hot.
+
+- The comparator (layout/comp.tcl) is drawn in four device rows and a capacitor row, each in its own
+  guard ring (n-well ties on vdd for the PMOS rows, substrate ties for the NMOS rows and around the
+  MIM capacitors). Sizes and capacitors are tables at the top of the script, and placement, lanes
+  and trunks follow from them. M1 and M2 are two halves each, placed M1 M2 MT MPCK M2 M1 with a
+  shorted dummy at either end. M3/M4, M5/M6, CK1/CK2 and CN2/CN1 are mirrored about the axis, and
+  the DOUT buffer sits on q's side only. It measures 52.25 x 52.07 um (2,720.7 um2), DRC and LVS
+  clean, and LVS catches the planted fault comp_cn1_crossed (CN1's plate moved from x2 to x1).
+- Two rows share each routing channel, so sp, sn, x1 and x2 stay between the StrongARM rows, and
+  each pair whose nets cross the axis lies between two quiet lanes (vss, vdd or a vss shield). The
+  risers from the rows above and below a channel must not share an x where their heights overlap.
+  The script predicts the pin positions and stops with the lanes to swap, so a resize can need a
+  lane-order edit. A part of more than one finger needs fingers of about 2 um (lay::mos straps).
+- Routings tried and dropped, each failing comp_res at ss_hot on the extraction:
+  - A channel a row: inn coupled 6.5 fF to clkb against 1.9 fF on inp, -14 mV at the strobe, and
+    the -1 mV strobe was decided wrong.
+  - Pair nets split at the axis with bridges below the capacitors: sp and sn carried 60 fF with
+    29 fF between them, 28.96 ns.
+  - Shared channels without quiet lanes beside each pair: x1 17.8 fF against x2 16.2 fF and sp-clk
+    5.1 fF against sn-clk 0.3 fF, and the -1 mV strobe was decided wrong.
+- layout/common.tcl holds the procedures that int1.tcl used to repeat (wires, ports, device
+  placement, via towers, labels). OTA1 and int1 came out identical on every layer (KLayout XOR)
+  before int1's lane order was changed (section "dc transfer").
 
 ## dc transfer
 - The whole sign-off of 44236a4 read mod_dc's mean 0.01-0.02 FS above the input at both signs (0.02 FS
@@ -707,6 +775,18 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   node - xdut.xint1.xota.ctrl". Cause: the extraction is flat, so OTA1's control node inside int1 is
   named xota_ctrl. Fix: the deck's .ic uses that name; recovery 5 and 14 cycles at tt.
 
+- comp_offset drives the comparator through ffsum, as comp_res does, in place of ideal sources on its
+  pins. Bench sources move x2's far plates, u sits at VCM and x1 at vcmo. A trial is still two strobes
+  in 250 ns: a short sampling phase (7-22 ns) sets the latch, and the judged strobe ends a whole ph1.
+  x2's step is the test voltage divided by the network's gain, which each run measures first (one
+  sampling phase at +-20 mV on x2): 0.481 at tt and 0.483 at ss_hot. The trips are read as
+  vid = sp - sn, 0.2 ns before the strobe, at both ends of the last bisection step, so they include
+  the network's own offset (-0.13 to +0.18 mV in three draws). The comparator stays the deck's first
+  instance, so it keeps its old mismatch draw: with ffsum and dacgate placed after it, sample 2 still
+  read 0.879 mV, and placed first they gave 3.105 mV. On the same draws (schematic comparator, the
+  guard kept) the offset moved by -0.29 to +0.43 mV at tt and by -0.54 to +0.19 mV at ss_hot, with a
+  sigma of 3.282 mV against 3.217 mV over six draws at tt.
+
 ## model
 - The model (model/loop.py) is the loop's difference equations in volts, with OTA1's and OTA2's
   finite gain as integrator leakage 1 - 1/A, int1's settling (slew, then one pole, over the time from
@@ -833,6 +913,15 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   - The network gain's own phase (two 20 ns runs) costs about 5 % of a sample. The first strobe of
     the search cannot replace it, because side +1's first trial needs the gain for its pre level. The
     network offset after the long ph1 also differs from the short phase's by 0.13-0.33 mV.
+- comp_trip without the time-step guard (the comparator drawn, 10 draws at tt, `signoff sim`): with
+  the 5 ns step limit the trips moved by up to 0.35 mV from a run with the guard at reltol 1e-4, and
+  hyst_mv read up to 0.23 mV where the reference reads 0.0004 mV. With a 0.5 ns limit in the trials
+  every offset of the six draws compared lies within 0.12 mV (the bisection's step) of the
+  reference, and hyst_mv reads 0.0002 mV. Side by side on draw 1 (ngspice on the decks that
+  `signoff sim` writes, CPU user plus system): 14.0 s with the guard at reltol 3e-4, 12.3 and
+  11.9 s guard-free with the 0.5 ns limit (kept), 9.2 s guard-free with 5 ns, and 16.4 s for the
+  reference. All 30 draws at tt and at ss_hot ran guard-free (sigma 2.76 and 2.89 mV with the 5 ns
+  limit), and model_mc's first three draws at tt took 6.2-6.9 s a sample.
 - The whole sign-off of 2026-12-24 on commit 6b8b522 took 6568 s (.ci/run, 8 cores), against 3954 s
   before the model and the logic. model_mc's 200 samples (56 CPU minutes) were started before the
   transistor benches of the project's own rows, which then ran last, and `make sndr-long` ran beside
