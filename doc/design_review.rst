@@ -2,16 +2,17 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn (DR-1 to DR-12, and the three cases S-1 to S-3),
-again after the first whole circuit ran on transistors (DR-13 to DR-22 and the smaller findings
-of that round), once more before the work beyond the specification (DR-23 to DR-27 and one
-smaller finding), and before the first integrator was drawn again (DR-25, DR-26, DR-28 and one
-smaller finding). The change of int1's test multiplexer to transmission gates had a review of its
-own (TM-1 and TM-2), which worked the change through at every corner and found no high or medium
-fault. Each finding is listed with the case that fails, how bad it is, what the design does
-about it, and the run that covers it. Rows named here are signoff rows of
-``signoff/pelsupplymod.toml`` or of the drawn blocks' configurations. Severity is *high* where a part
-or the sign-off would fail, *medium* where a figure loses its margin or cannot be shown, *low* where
-only cost or clarity suffers. Figures not met stand in ``signoff/pending`` with their reasons.
+again after the first whole circuit ran on transistors (DR-13 to DR-22 and the smaller findings of
+that round), once more before the work beyond the specification (DR-23 to DR-27 and one smaller
+finding), and before the first integrator was drawn again (DR-25, DR-26, DR-28 and one smaller
+finding). The change of int1's test multiplexer to transmission gates had a review of its own (TM-1
+and TM-2), which worked the change through at every corner and found no high or medium fault.
+Drawing the comparator added CMP-1 to CMP-3, each found by the bench named in its row. Each finding
+is listed with the case that fails, how bad it is, what the design does about it, and the run that
+covers it. Rows named here are signoff rows of ``signoff/pelsupplymod.toml`` or of the drawn blocks'
+configurations. Severity is *high* where a part or the sign-off would fail, *medium* where a figure
+loses its margin or cannot be shown, *low* where only cost or clarity suffers. Figures not met stand
+in ``signoff/pending`` with their reasons.
 
 .. list-table::
    :header-rows: 1
@@ -303,6 +304,35 @@ only cost or clarity suffers. Figures not met stand in ``signoff/pending`` with 
        iteration. Guard-free 60-cycle mod_dc copies: every remaining stop starts in the comparator,
        and a guard-free deck of one switch stopped in none of 60 runs (9 before). .ci/run's own
        CPU-minute line. sim_cpu_per_cycle, time_step_guard and the CI rows stay in signoff/pending.
+   * - CMP-1
+     - Drawn, the comparator's wiring roughly doubles the capacitance of sp, sn, x1 and x2 (about
+       20 fF each): comp_res at ss_hot reads 17.26 ns on the extraction against 7.15 ns on the
+       schematic, 14 % under the 20 ns row.
+     - medium
+     - Kept: the same wiring is what lets the latch converge without the time-step guard, and every
+       row holds at every corner and crossing. Pair nets lie between quiet lanes in shared
+       channels, because routings with unequal coupling to clkb decided the -1 mV strobe wrong.
+     - signoff run signoff/comp.toml (comp_resolve on the extraction at ss_hot and ss_cold, LVS with
+       the planted fault comp_cn1_crossed); comp_res in every whole sign-off and at the five
+       crossings of tools/crossings.toml.
+   * - CMP-2
+     - The modulator's DC transfer read 0.01-0.02 FS above the input at both signs: int1's top-plate
+       lane of ts_p ran beside ph1 (6.51 fF against 0.76 fF on ts_n), a +4.6 to +7.4 mV input
+       offset (up to +0.015 FS at ff_cold).
+     - medium
+     - int1's top-plate lanes and right-hand buses mirrored about vcmi, ph1 between the two top
+       plates: 5.85 and 6.16 fF, an offset under 0.6 mV.
+     - mod_dc, rows dc_transfer, main_tt and dc_transfer_mismatch; the fit of int1's held steps in
+       the design notes, "dc transfer".
+   * - CMP-3
+     - Without the time-step guard the modulator still stops about once in a few hundred cycles, in
+       clkgen's RC-timed edges and input stage and in the comparator's DOUT buffer after a slow
+       decision in the reset, while a whole sign-off runs about 8000 cycles.
+     - medium
+     - comp_offset runs without the guard (0.5 ns step limit in its trials). The modulator decks keep
+       it, so the cost a cycle stays where it was.
+     - Guard-free 60-cycle mod_dc copies, four attempts in the design notes, "simulation";
+       time_step_guard, sim_cpu_per_cycle and the CI rows in signoff/pending.
    * - Smaller: out_of_reach
      - model_sqnr's out_of_reach held three sentences, where signoff reads each entry as the path of
        an attempt's record.

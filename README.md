@@ -7,8 +7,8 @@ feed-in (R. Schreier, "Second and Higher-Order Delta-Sigma Modulators", section 
 — Feed-Forward with Extra Input Feed-In"): STF = 1 and NTF = (1 - z^-1)^2, so neither integrator
 carries the input's DC, which keeps the swing small at 1.08 V. A production self-test applies two
 DC levels from an on-chip divider (TEST, TSEL). Every analog block is transistors on the kit's
-sg13_lv MOS, cap_cmim and rppd; the first integrator (OTA1, its switches and the Cs1/Ci1 array) is
-drawn in Magic and simulated as extracted.
+sg13_lv MOS, cap_cmim and rppd; the first integrator (OTA1, its switches and the Cs1/Ci1 array) and
+the comparator are drawn in Magic and simulated as extracted.
 
 ## Block diagram
 
@@ -86,12 +86,13 @@ From the whole sign-off run of 2026-12-25 (.ci/run in a clean clone of commit 44
 <!-- results:end -->
 
 What is built: every analog block as transistors, the whole modulator converting at every corner of
-the sign-off, the layouts of OTA1 and of the first integrator around it (each with its own sign-off
-configuration and simulated as extracted, fingers merged, wherever the modulator runs), the
+the sign-off, the layouts of OTA1, of the first integrator around it and of the comparator (each with its own
+sign-off configuration and simulated as extracted, fingers merged, wherever the modulator runs), the
 behavioural model (model/) with its benches, the self-test logic (rtl/selftest.sv) with its
-self-checking testbench and its run through the stock OpenROAD flow (flow/), and four planted faults
-(OTA2's Miller capacitor, a Cs1 unit crossed in int1's layout, a divider tap one unit off, the
-self-test window's upper bound doubled). Every row or budget not met stands in `signoff/pending` with
+self-checking testbench and its run through the stock OpenROAD flow (flow/), and five planted faults
+(OTA2's Miller capacitor, a Cs1 unit crossed in int1's layout, a kickback capacitor of the
+comparator's layout moved to the other side, a divider tap one unit off, the self-test window's upper
+bound doubled). Every row or budget not met stands in `signoff/pending` with
 its reason and, where it has them, its attempts. The datasheet is [doc/datasheet.md](doc/datasheet.md);
 the design review's table is [doc/design_review.rst](doc/design_review.rst); design failures met, with
 cause and fix, and the measurements behind the simulation settings and the model are in
@@ -149,13 +150,13 @@ Verilog-A for x86-64-v3 with openvaf-r into build/osdi; no bench loads it (desig
 |---|---|
 | xschem/ | leaf cells: ota1, ota2, comp, clkgen, dacgate, selgate, bias, swboot, swn, swn2, swn4, swnl, swnl2, swp, swp4, swt, swt10, tdiv (schematic and symbol; each device's size with its reason beside it) |
 | spice/ | hand-written levels above them: int1, int2, ffsum and the top, pelsupplymod |
-| layout/ | Magic Tcl scripts of the drawn blocks: ota1, int1 (OTA1 as its subcell), shared helpers |
+| layout/ | Magic Tcl scripts of the drawn blocks: ota1, int1 (OTA1 as its subcell), comp, and the procedures they share (common.tcl) |
 | benches/ | plain ngspice decks, one a figure group (mod_pins.inc drives the chip's pins as "Architecture and budgets", section 2, states), and the command benches of the model and the logic (Python) |
 | meas/ | the project's measurements (post scripts of the benches), with tests in tests/ |
 | model/ | the behavioural model of the loop, its spectrum estimators, and the block simulations that set its parameters at a corner |
 | rtl/ | the self-test logic (SystemVerilog) and its testbenches (rtl/tb/) |
 | flow/ | the stock OpenROAD flow's configuration and constraints for the self-test logic |
-| signoff/ | the sign-off configurations (the modulator, ota1, int1), the locked limits (copies, never edited) and the pending list |
+| signoff/ | the sign-off configurations (the modulator, ota1, int1, comp), the locked limits (copies, never edited) and the pending list |
 | tests/ | unit tests of meas/, the model, the logic benches' parsers, the plots and the finger merge, test inputs (tests/cases/), planted faults (tests/faults/) |
 | tools/ | the main job, the port check of the netlists, the finger merge of the extractions, the layout pictures and the datasheet's curves, the crossing corners and the long transistor SNDR, and results.py, which writes the results tables of README.md and doc/datasheet.md from a whole sign-off run |
 | doc/ | blocks and interfaces, datasheet, design notes, design review |

@@ -247,17 +247,30 @@ ota1 (`signoff run signoff/ota1.toml`):
 
 Measured figures of each row, by corner: the table above ("Figures by corner") and README.md, "Results".
 
+The comparator's offset (comp_offset) is measured on the extracted comparator at the input of its own
+summing network, ffsum, with dacgate's input capacitance and a 10 fF DOUT load on its outputs. x2
+is stepped with u at VCM and x1 at vcmo. After a decision of each sign (+-20 mV) the trip point is
+bisected over +-15 mV at the comparator's inputs in eight trials (0.12 mV), and both trips are read
+as the summing node's differential voltage just before the strobe. The offset is the mean of the
+two trips, and the row takes its sigma over 30 fixed-seed mismatch samples at tt. comp_resolve is
+taken on the extracted comparator alone (signoff/comp.toml) and in the modulator's configuration,
+through ffsum at +1 mV and -1 mV.
+
 ## Layout
 
 The first integrator is drawn in Magic (layout/int1.tcl) around OTA1 (layout/ota1.tcl), in 396 x 125 um
 (0.0493 mm2, OTA1 150 x 115 um). The 40 cap_cmim units of Cs1 and Ci1 sit common-centroid in a 10 x 7
 grid with a ring of dummy units, the input, test-level and DAC switches beside Cs1's bottom-plate buses
-on the left, OTA1 on the right. Both pass DRC (kit KLayout deck) and LVS in their own configurations
-(signoff/int1.toml, signoff/ota1.toml).
+on the left, OTA1 on the right. The comparator is drawn in 52 x 52 um (2,721 um2, layout/comp.tcl):
+its input pair common-centroid with dummies, the latch pairs and the kickback capacitors mirrored
+about the axis, and the pair nets routed between quiet lanes. All three pass DRC (kit KLayout deck)
+and LVS in their own configurations (signoff/int1.toml, signoff/ota1.toml, signoff/comp.toml).
 
 ![int1 layout](img/layout_int1.png)
 
 ![OTA1 layout](img/layout_ota1.png)
+
+![Comparator layout](img/layout_comp.png)
 
 Pictures written by `make layout-png` (tools/layout_png.py, their generator) from the built GDS.
 
