@@ -47,14 +47,15 @@ rtsel   ntsels ntsel 1k
 * DOUT drives the logic's input: 10 fF
 cdout   ndout 0 10f
 * ---- time-step guard and tolerances (bench only) ----
-* Breakpoints every 0.25 ns for 10 ns after each CLK edge keep the step short while the comparator
-* regenerates or resets and while int1's bootstrapped input switches turn on. Over a longer step the
-* Newton iterate of those stages runs off to NaN (the kit's PSP has no limiting) and ngspice stops with
-* "timestep too small". trtol 20, with TMAX 5 ns from the decks' tran step, lets the step grow in the
-* quiet part of each phase. chgtol stays at its default, because 1e-13 moved the held x2 by 3-4 mV
-* against a reltol 1e-4 run.
+* Breakpoints every 0.25 ns for 10 ns after the rising CLK edge and for 20 ns after the falling one keep
+* the step short while clkgen's phases switch and while the comparator regenerates or resets. Over a
+* longer step the Newton iterate of those stages runs off to NaN (the kit's PSP has no limiting) and
+* ngspice stops with "timestep too small". The falling edge's window covers the drawn comparator's
+* slowest decisions (comp_resolve's 20 ns). trtol 20, with TMAX 5 ns from the decks' tran step, lets
+* the step grow in the quiet part of each phase. chgtol stays at its default, because 1e-13 moved the
+* held x2 by 3-4 mV against a reltol 1e-4 run.
 .option trtol=20
-vbrk    nbrk 0 pwl(0 0 10.00n 0 10.25n 1 10.50n 0 10.75n 1 11.00n 0 11.25n 1 11.50n 0 11.75n 1 12.00n 0 12.25n 1 12.50n 0 12.75n 1 13.00n 0 13.25n 1 13.50n 0 13.75n 1 14.00n 0 14.25n 1 14.50n 0 14.75n 1 15.00n 0 15.25n 1 15.50n 0 15.75n 1 16.00n 0 16.25n 1 16.50n 0 16.75n 1 17.00n 0 17.25n 1 17.50n 0 17.75n 1 18.00n 0 18.25n 1 18.50n 0 18.75n 1 19.00n 0 19.25n 1 19.50n 0 19.75n 1 20.00n 0 60.00n 0 107.66n 0 107.91n 1 108.16n 0 108.41n 1 108.66n 0 108.91n 1 109.16n 0 109.41n 1 109.66n 0 109.91n 1 110.16n 0 110.41n 1 110.66n 0 110.91n 1 111.16n 0 111.41n 1 111.66n 0 111.91n 1 112.16n 0 112.41n 1 112.66n 0 112.91n 1 113.16n 0 113.41n 1 113.66n 0 113.91n 1 114.16n 0 114.41n 1 114.66n 0 114.91n 1 115.16n 0 115.41n 1 115.66n 0 115.91n 1 116.16n 0 116.41n 1 116.66n 0 116.91n 1 117.16n 0 117.41n 1 117.66n 0 195.31n 0) r=0
+vbrk    nbrk 0 pwl(0 0 10.00n 0 10.25n 1 10.50n 0 10.75n 1 11.00n 0 11.25n 1 11.50n 0 11.75n 1 12.00n 0 12.25n 1 12.50n 0 12.75n 1 13.00n 0 13.25n 1 13.50n 0 13.75n 1 14.00n 0 14.25n 1 14.50n 0 14.75n 1 15.00n 0 15.25n 1 15.50n 0 15.75n 1 16.00n 0 16.25n 1 16.50n 0 16.75n 1 17.00n 0 17.25n 1 17.50n 0 17.75n 1 18.00n 0 18.25n 1 18.50n 0 18.75n 1 19.00n 0 19.25n 1 19.50n 0 19.75n 1 20.00n 0 60.00n 0 107.66n 0 107.91n 1 108.16n 0 108.41n 1 108.66n 0 108.91n 1 109.16n 0 109.41n 1 109.66n 0 109.91n 1 110.16n 0 110.41n 1 110.66n 0 110.91n 1 111.16n 0 111.41n 1 111.66n 0 111.91n 1 112.16n 0 112.41n 1 112.66n 0 112.91n 1 113.16n 0 113.41n 1 113.66n 0 113.91n 1 114.16n 0 114.41n 1 114.66n 0 114.91n 1 115.16n 0 115.41n 1 115.66n 0 115.91n 1 116.16n 0 116.41n 1 116.66n 0 116.91n 1 117.16n 0 117.41n 1 117.66n 0 117.91n 1 118.16n 0 118.41n 1 118.66n 0 118.91n 1 119.16n 0 119.41n 1 119.66n 0 119.91n 1 120.16n 0 120.41n 1 120.66n 0 120.91n 1 121.16n 0 121.41n 1 121.66n 0 121.91n 1 122.16n 0 122.41n 1 122.66n 0 122.91n 1 123.16n 0 123.41n 1 123.66n 0 123.91n 1 124.16n 0 124.41n 1 124.66n 0 124.91n 1 125.16n 0 125.41n 1 125.66n 0 125.91n 1 126.16n 0 126.41n 1 126.66n 0 126.91n 1 127.16n 0 127.41n 1 127.66n 0 195.31n 0) r=0
 rbrk    nbrk 0 1meg
 
 xdut nvdd 0 ninp ninn nrefp nrefn nvcm nib nclk nrst ntest ntsel ndout pelsupplymod

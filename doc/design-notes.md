@@ -570,6 +570,15 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   show a stop every few hundred, so the modulator decks keep the guard. comp_trip, whose comparator
   is clocked by a bench source and drives no clock generator, drops it (section "CI time").
 
+- The first whole sign-off with the comparator drawn (.ci/run on a clean clone of commit 1c76c51,
+  stopped after 30 minutes) lost mod_dc at ss_cold, u = +0.5: "timestep too small" at 23.559 us,
+  cycle 120, 14.8 ns after the falling CLK edge, past the guard's 10 ns. The instrumented rerun put
+  the origin in the comparator's SR latch and output stage (n_lq, q, qb, doutb, ready) with
+  dacgate's n_gb, as q resolved a slow decision. The drawn comparator takes up to 15-17 ns to
+  decide 1 mV at the slow corners (comp_res on the extraction), where the schematic one took about
+  7 ns, so its slowest decisions now fall after the guard. Fix: the guard after the falling edge
+  lasts 20 ns, comp_resolve's limit; the 10 ns after the rising edge are unchanged.
+
 ## layout
 - OTA1 (layout/ota1.tcl) and int1 (layout/int1.tcl, OTA1 as its subcell) are drawn with the kit's
   devices placed and wired by the scripts. Magic writes a device a finger (OTA1 196 fingers, int1 270),
