@@ -74,6 +74,13 @@ xsum inp inn tp tn x1p x1n x2p x2n vcm vcmo vcmi ein einb es esb ex exb
 + ph1d ph1db en enb ph2d ph2b 0 vdd vss sp sn ffsum
 
 
+* TIME-STEP GUARD
+* Breakpoints every 0.25 ns for 20 ns after each strobe and 10 ns after the reset edge keep the step short
+* while the comparator regenerates and resets: with a 0.5 ns step limit alone one model_mc draw of 200
+* stopped with "timestep too small" 0.6 ns after a strobe (ss_hot).
+VBRK brk 0 PWL(0 0 20.00n 0 20.25n 1 20.50n 0 20.75n 1 21.00n 0 21.25n 1 21.50n 0 21.75n 1 22.00n 0 22.25n 1 22.50n 0 22.75n 1 23.00n 0 23.25n 1 23.50n 0 23.75n 1 24.00n 0 24.25n 1 24.50n 0 24.75n 1 25.00n 0 25.25n 1 25.50n 0 25.75n 1 26.00n 0 26.25n 1 26.50n 0 26.75n 1 27.00n 0 27.25n 1 27.50n 0 27.75n 1 28.00n 0 28.25n 1 28.50n 0 28.75n 1 29.00n 0 29.25n 1 29.50n 0 29.75n 1 30.00n 0 30.25n 1 30.50n 0 30.75n 1 31.00n 0 31.25n 1 31.50n 0 31.75n 1 32.00n 0 32.25n 1 32.50n 0 32.75n 1 33.00n 0 33.25n 1 33.50n 0 33.75n 1 34.00n 0 34.25n 1 34.50n 0 34.75n 1 35.00n 0 35.25n 1 35.50n 0 35.75n 1 36.00n 0 36.25n 1 36.50n 0 36.75n 1 37.00n 0 37.25n 1 37.50n 0 37.75n 1 38.00n 0 38.25n 1 38.50n 0 38.75n 1 39.00n 0 39.25n 1 39.50n 0 39.75n 1 40.00n 0 117.65n 0 117.90n 1 118.15n 0 118.40n 1 118.65n 0 118.90n 1 119.15n 0 119.40n 1 119.65n 0 119.90n 1 120.15n 0 120.40n 1 120.65n 0 120.90n 1 121.15n 0 121.40n 1 121.65n 0 121.90n 1 122.15n 0 122.40n 1 122.65n 0 122.90n 1 123.15n 0 123.40n 1 123.65n 0 123.90n 1 124.15n 0 124.40n 1 124.65n 0 124.90n 1 125.15n 0 125.40n 1 125.65n 0 125.90n 1 126.15n 0 126.40n 1 126.65n 0 126.90n 1 127.15n 0 127.40n 1 127.65n 0 215.30n 0 215.55n 1 215.80n 0 216.05n 1 216.30n 0 216.55n 1 216.80n 0 217.05n 1 217.30n 0 217.55n 1 217.80n 0 218.05n 1 218.30n 0 218.55n 1 218.80n 0 219.05n 1 219.30n 0 219.55n 1 219.80n 0 220.05n 1 220.30n 0 220.55n 1 220.80n 0 221.05n 1 221.30n 0 221.55n 1 221.80n 0 222.05n 1 222.30n 0 222.55n 1 222.80n 0 223.05n 1 223.30n 0 223.55n 1 223.80n 0 224.05n 1 224.30n 0 224.55n 1 224.80n 0 225.05n 1 225.30n 0 225.55n 1 225.80n 0 226.05n 1 226.30n 0 226.55n 1 226.80n 0 227.05n 1 227.30n 0 227.55n 1 227.80n 0 228.05n 1 228.30n 0 228.55n 1 228.80n 0 229.05n 1 229.30n 0 229.55n 1 229.80n 0 230.05n 1 230.30n 0 230.55n 1 230.80n 0 231.05n 1 231.30n 0 231.55n 1 231.80n 0 232.05n 1 232.30n 0 232.55n 1 232.80n 0 233.05n 1 233.30n 0 233.55n 1 233.80n 0 234.05n 1 234.30n 0 234.55n 1 234.80n 0 235.05n 1 235.30n 0)
+RBRK brk 0 1meg
+
 * NEXT STAGE
 * q, qb and ready carry dacgate's input capacitance, dout the pin. The cell itself is left out: it was a
 * quarter of the devices, and its output chain sent every trial's operating point into gmin stepping.
@@ -126,8 +133,7 @@ foreach side 1 -1
     set mid_v = "$&mid"
     alterparam vtest = $mid_v
     reset
-    * 0.5 ns step limit: with 5 ns the trips moved by up to 0.35 mV against a reltol 1e-4 run
-    tran 1n 240n 0 0.5n
+    tran 1n 240n 0 5n
     let vidv = v(sp) - v(sn)
     meas tran vid find vidv at=215.1n
     meas tran qend find v(q) at=240n
