@@ -329,8 +329,9 @@ in ``signoff/pending`` with their reasons.
        clkgen's RC-timed edges and input stage and in the comparator's DOUT buffer after a slow
        decision in the reset, while a whole sign-off runs about 8000 cycles.
      - medium
-     - comp_offset runs without the guard (0.5 ns step limit in its trials). The modulator decks keep
-       it, so the cost a cycle stays where it was.
+     - The modulator decks keep the guard, 20 ns long after the falling CLK edge for the drawn
+       comparator's slow decisions, and comp_trip keeps one after its strobes (guard-free, one model_mc
+       draw of 200 stopped), so the cost a cycle does not come down.
      - Guard-free 60-cycle mod_dc copies, four attempts in the design notes, "simulation";
        time_step_guard, sim_cpu_per_cycle and the CI rows in signoff/pending.
    * - Smaller: out_of_reach

@@ -568,7 +568,8 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   a slow decision. With the reset holding int1, int2 and the summing node, every strobe of the
   reset sees a near-zero input. A whole sign-off runs about 8000 modulator cycles, and these sets
   show a stop every few hundred, so the modulator decks keep the guard. comp_trip, whose comparator
-  is clocked by a bench source and drives no clock generator, drops it (section "CI time").
+  is clocked by a bench source and drives no clock generator, dropped it for one sign-off (section
+  "CI time").
 
 - The first whole sign-off with the comparator drawn (.ci/run on a clean clone of commit 1c76c51,
   stopped after 30 minutes) lost mod_dc at ss_cold, u = +0.5: "timestep too small" at 23.559 us,
@@ -578,6 +579,14 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   decide 1 mV at the slow corners (comp_res on the extraction), where the schematic one took about
   7 ns, so its slowest decisions now fall after the guard. Fix: the guard after the falling edge
   lasts 20 ns, comp_resolve's limit; the 10 ns after the rising edge are unchanged.
+
+- The next whole sign-off (commit e35ce79, with the 20 ns window, stopped after 50 minutes) ran
+  every mod_dc and mod_test run it reached, but lost mod_startup at ff_cold: "timestep too small" at
+  1.782 us, as RST fell. mod_startup released RST 4 cycles after its supply ramp, 13.4 ns after a
+  rising CLK edge and so outside the guard, where the other decks release it with an edge, as a
+  reset from clocked logic (the self-test logic's) changes with the clock. Fix: mod_startup releases RST at the ninth
+  rising edge (3.9 cycles after the ramp); startup reads 0 cycles at tt, ss_hot and ff_cold and 4 at
+  ss_cold (`signoff sim`).
 
 ## layout
 - OTA1 (layout/ota1.tcl) and int1 (layout/int1.tcl, OTA1 as its subcell) are drawn with the kit's
@@ -960,6 +969,16 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   b1043dd's side by side ("simulation"), which is inside this machine's run-to-run spread of about
   10 %, so the CI time has not come down; the guard, which sets the iterations, goes with the
   comparator.
+- The whole sign-off of commit d03462b (.ci/run, clean clone, empty HOME, 8 cores, the machine
+  otherwise idle; the comparator drawn, the guard 20 ns after the falling edge, comp_trip guard-free
+  with its 0.5 ns limit) took 5300 s and 637 CPU minutes, against 4641 s and 545 CPU minutes on
+  44236a4. Every modulator run ended. It failed on one row: model_mc's sample 52 at ss_hot stopped
+  in comp_trip 0.6 ns after the first strobe ("timestep too small" at 20.6 ns), so mc_yield had 199
+  values of 200. Rerun alone (ngspice on that draw's deck), the stop repeats without the guard, and
+  with breakpoints every 0.25 ns for 20 ns after each strobe and 10 ns after the reset edge (5 ns
+  step limit) the draw ends with an offset of 3.085 mV. comp_trip keeps that guard; six comp_offset
+  draws at tt gave a sigma of 2.78 mV with it (`signoff sim`). It has not been through a whole
+  sign-off yet.
 - An earlier whole sign-off on commit 73c0306, on another machine of the same kind, ran 3.9-4.3 ms
   a Newton iteration with 8 runs at once (2.1-2.3 ms in the run above) and was on course for about
   140 minutes when it was cut off; its figures are lost. The CI time can nearly double
