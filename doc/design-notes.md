@@ -977,8 +977,12 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   values of 200. Rerun alone (ngspice on that draw's deck), the stop repeats without the guard, and
   with breakpoints every 0.25 ns for 20 ns after each strobe and 10 ns after the reset edge (5 ns
   step limit) the draw ends with an offset of 3.085 mV. comp_trip keeps that guard; six comp_offset
-  draws at tt gave a sigma of 2.78 mV with it (`signoff sim`). It has not been through a whole
-  sign-off yet.
+  draws at tt gave a sigma of 2.78 mV with it (`signoff sim`). model_mc's 200 draws at ss_hot with
+  the guard (`signoff sim ... model_mc --corner ss_hot --samples 200`) still lost one: sample 117
+  stopped at 217.55 ns, 2.25 ns after the judged strobe and inside the guard. So the drawn comparator
+  stops about once in 200 bisections at ss_hot with or without the guard, and mc_yield, which needs
+  every draw, is not yet safe. Its origin has not been read yet; the instrumented rerun of that draw
+  is the next step.
 - An earlier whole sign-off on commit 73c0306, on another machine of the same kind, ran 3.9-4.3 ms
   a Newton iteration with 8 runs at once (2.1-2.3 ms in the run above) and was on course for about
   140 minutes when it was cut off; its figures are lost. The CI time can nearly double
