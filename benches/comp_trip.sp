@@ -32,10 +32,14 @@ VINP inps 0 0.55
 RINP inps inp 1k
 VINN inns 0 0.55
 RINN inns inn 1k
-VX1P x1p 0 0.35
-VX1N x1n 0 0.35
-VX2P x2p 0 PWL(0 {0.35 + xpre/2} 70n {0.35 + xpre/2} 71n {0.35 + xtest/2})
-VX2N x2n 0 PWL(0 {0.35 - xpre/2} 70n {0.35 - xpre/2} 71n {0.35 - xtest/2})
+VX1P x1ps 0 0.35
+RX1P x1ps x1p 50
+VX1N x1ns 0 0.35
+RX1N x1ns x1n 50
+VX2P x2ps 0 PWL(0 {0.35 + xpre/2} 70n {0.35 + xpre/2} 71n {0.35 + xtest/2})
+RX2P x2ps x2p 50
+VX2N x2ns 0 PWL(0 {0.35 - xpre/2} 70n {0.35 - xpre/2} 71n {0.35 - xtest/2})
+RX2N x2ns x2n 50
 
 * PHASES
 * The trial starts at the end of a ph2, with the summing node reset by en and by ph2d and ph2b. A short
@@ -53,10 +57,16 @@ VEIN eins 0 PWL(0 0 7n 0 8n {vdd} 22n {vdd} 23n 0 117.65n 0 118.65n {vdd} 217.3n
 REIN eins ein 50
 VEINB einbs 0 PWL(0 {vdd} 7n {vdd} 8n 0 22n 0 23n {vdd} 117.65n {vdd} 118.65n 0 217.3n 0 218.3n {vdd})
 REINB einbs einb 50
-VES es 0 0
-VESB esb 0 {vdd}
-VEX ex 0 0
-VEXB exb 0 {vdd}
+* test-level gates held off through 1 kohm, as the logic drives them: tied straight to ideal sources, their
+* branch currents stopped two model_mc draws of 200 with "timestep too small" at vexb#branch
+VES ess 0 0
+RES ess es 1k
+VESB esbs 0 {vdd}
+RESB esbs esb 1k
+VEX exs 0 0
+REX exs ex 1k
+VEXB exbs 0 {vdd}
+REXB exbs exb 1k
 VEN ens 0 PWL(0 {vdd} 2n {vdd} 3n 0 45n 0 46n {vdd} 112.65n {vdd} 113.65n 0)
 REN ens en 50
 VENB enbs 0 PWL(0 0 2n 0 3n {vdd} 45n {vdd} 46n 0 112.65n 0 113.65n {vdd})

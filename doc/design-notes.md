@@ -979,10 +979,14 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   step limit) the draw ends with an offset of 3.085 mV. comp_trip keeps that guard; six comp_offset
   draws at tt gave a sigma of 2.78 mV with it (`signoff sim`). model_mc's 200 draws at ss_hot with
   the guard (`signoff sim ... model_mc --corner ss_hot --samples 200`) still lost one: sample 117
-  stopped at 217.55 ns, 2.25 ns after the judged strobe and inside the guard. So the drawn comparator
-  stops about once in 200 bisections at ss_hot with or without the guard, and mc_yield, which needs
-  every draw, is not yet safe. Its origin has not been read yet; the instrumented rerun of that draw
-  is the next step.
+  stopped at 217.55 ns, 2.25 ns after the judged strobe and inside the guard. The instrumented rerun
+  of that draw found no PSP terminal outside -0.6..2.6 V after the operating point, and ngspice named
+  vexb#branch in both stops: the bench held ffsum's test-level gates (es, esb, ex, exb) on ideal
+  sources, whose branch currents carry only the gates' coupled charge. Fix: those four sources drive
+  the gates through 1 kohm, as the logic's outputs do in mod_pins.inc. Both draws then end (offsets
+  3.085 and 1.235 mV, ngspice on the draws' decks). The next 200 draws lost sample 26 the same way at
+  vx2n#branch (x2's ideal source, 1.75 ns after the reset edge), so x1 and x2 are driven through
+  50 ohm as well, like the levels.
 - An earlier whole sign-off on commit 73c0306, on another machine of the same kind, ran 3.9-4.3 ms
   a Newton iteration with 8 runs at once (2.1-2.3 ms in the run above) and was on course for about
   140 minutes when it was cut off; its figures are lost. The CI time can nearly double
