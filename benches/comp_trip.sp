@@ -32,14 +32,10 @@ VINP inps 0 0.55
 RINP inps inp 1k
 VINN inns 0 0.55
 RINN inns inn 1k
-VX1P x1ps 0 0.35
-RX1P x1ps x1p 50
-VX1N x1ns 0 0.35
-RX1N x1ns x1n 50
-VX2P x2ps 0 PWL(0 {0.35 + xpre/2} 70n {0.35 + xpre/2} 71n {0.35 + xtest/2})
-RX2P x2ps x2p 50
-VX2N x2ns 0 PWL(0 {0.35 - xpre/2} 70n {0.35 - xpre/2} 71n {0.35 - xtest/2})
-RX2N x2ns x2n 50
+VX1P x1p 0 0.35
+VX1N x1n 0 0.35
+VX2P x2p 0 PWL(0 {0.35 + xpre/2} 70n {0.35 + xpre/2} 71n {0.35 + xtest/2})
+VX2N x2n 0 PWL(0 {0.35 - xpre/2} 70n {0.35 - xpre/2} 71n {0.35 - xtest/2})
 
 * PHASES
 * The trial starts at the end of a ph2, with the summing node reset by en and by ph2d and ph2b. A short

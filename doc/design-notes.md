@@ -985,8 +985,8 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   sources, whose branch currents carry only the gates' coupled charge. Fix: those four sources drive
   the gates through 1 kohm, as the logic's outputs do in mod_pins.inc. Both draws then end (offsets
   3.085 and 1.235 mV, ngspice on the draws' decks). The next 200 draws lost sample 26 the same way at
-  vx2n#branch (x2's ideal source, 1.75 ns after the reset edge), so x1 and x2 are driven through
-  50 ohm as well, like the levels.
+  vx2n#branch (x2's ideal source, 1.75 ns after the reset edge). x1 and x2 through 50 ohm as well
+  lost 3 draws of 200 (not kept). model_mc's single-draw stops at ss_hot are open.
 - An earlier whole sign-off on commit 73c0306, on another machine of the same kind, ran 3.9-4.3 ms
   a Newton iteration with 8 runs at once (2.1-2.3 ms in the run above) and was on course for about
   140 minutes when it was cut off; its figures are lost. The CI time can nearly double
