@@ -79,6 +79,10 @@ x1 vdd vss sp sn clk q qb ready dout comp
 xsum inp inn tp tn x1p x1n x2p x2n vcm vcmo vcmi ein einb es esb ex exb
 + ph1d ph1db en enb ph2d ph2b 0 vdd vss sp sn ffsum
 
+* TOLERANCES
+* abstol 100 pA: at 1 pA three model_mc draws of 200 stopped with "timestep too small" at a bench
+* source's branch current; the trips of three draws moved by at most 0.01 mV against reltol 1e-4
+.option abstol=1e-10
 
 * TIME-STEP GUARD
 * Breakpoints every 0.25 ns for 20 ns after each strobe and 10 ns after the reset edge keep the step short

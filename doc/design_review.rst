@@ -331,7 +331,7 @@ in ``signoff/pending`` with their reasons.
      - medium
      - The modulator decks keep the guard, 20 ns long after the falling CLK edge for the drawn
        comparator's slow decisions, and comp_trip keeps one after its strobes (guard-free, one model_mc
-       draw of 200 stopped), so the cost a cycle does not come down.
+       draw of 200 stopped) with abstol 100 pA, so the cost a cycle does not come down.
      - Guard-free 60-cycle mod_dc copies, four attempts in the design notes, "simulation";
        time_step_guard, sim_cpu_per_cycle and the CI rows in signoff/pending.
    * - Smaller: out_of_reach

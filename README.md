@@ -112,8 +112,8 @@ the drawn comparator decides in up to 15-17 ns at the slow corners. Side by side
 (`../shared/tools/simcost.sh`, both at once) a modulator cycle at tt cost 0.95 of its CPU before that
 window was lengthened. That run ended SIGNOFF FAIL on one row: mc_yield had no value, because one of
 model_mc's 200 draws (ss_hot, sample 52) stopped in comp_trip, which ran without the guard; comp_trip
-now keeps a guard of its own (20 ns after each strobe), which ends that draw, but model_mc's 200 draws
-at ss_hot still lose one at the branch of an ideal bench source, so mc_yield is at risk. The misses stand in signoff/pending
+now keeps a guard of its own (20 ns after each strobe) and runs at abstol 100 pA, with which all 200
+model_mc draws at ss_hot end (`signoff sim`). The misses stand in signoff/pending
 (time_step_guard, sim_cpu_per_cycle, ci_wall_time, ci_cpu_minutes); the attempts are in the design
 notes, "simulation" and "CI time".
 <!-- citime:end -->

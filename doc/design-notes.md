@@ -201,15 +201,16 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
 - The comparator is drawn (layout/comp.tcl) with the sizes above. Its wiring puts 19.9 / 19.5 fF
   on sp / sn, 21.1 / 21.2 fF on x1 / x2 and 29.3 / 25.8 fF on q / qb (q carries the DOUT buffer's
   input), so comp_res on the extraction reads 17.26 ns at ss_hot, 15.28 ns at ss_cold and 10.25 ns at
-  tt (`signoff run signoff/comp.toml`; 7.15, 6.18 and 4.57 ns on the schematic), q = qb for 0 ns. The
+  tt (ss_hot and ss_cold from `signoff run signoff/comp.toml`, tt from `signoff sim`; 7.15, 6.18 and
+  4.57 ns on the schematic), q = qb for 0 ns. The
   2.4 times longer decision is the wiring on the four StrongARM nodes, which roughly doubles their
   capacitance; it has not been split from any systematic offset of the drawn pair.
 - The same wiring is what lets the comparator converge without the time-step guard. Guard-free, with
   trtol 20 as in the modulator decks and the input bisected to the trip point (comp_trip on its
-  pins, 90 mismatch draws at tt), the schematic comparator stopped in 5 draws, 3.3 to 4.5 ns into the
+  pins, 90 mismatch draws at tt, `signoff sim` on a scratch configuration), the schematic comparator stopped in 5 draws, 3.3 to 4.5 ns into the
   judged decision, and in 2 draws with 15 fF added on sp and sn. The drawn comparator stopped in
   none of 90 draws at tt and 60 at ss_hot, and comp_offset through ffsum ran all 30 draws at tt and
-  at ss_hot guard-free. A schematic copy with 30 fF on sp and sn, the reset devices on a delayed
+  at ss_hot guard-free (extracted comparator). A schematic copy with 30 fF on sp and sn, the reset devices on a delayed
   clock (so that the tail is off before the reset starts) and the gates after the latch at
   L = 0.5 um also ended all 90 draws but resolved in 14.15 ns at ss_hot on the schematic, which the
   drawn wiring would push past 20 ns, so the drawn comparator keeps the sizes above. In the whole
@@ -584,9 +585,9 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   every mod_dc and mod_test run it reached, but lost mod_startup at ff_cold: "timestep too small" at
   1.782 us, as RST fell. mod_startup released RST 4 cycles after its supply ramp, 13.4 ns after a
   rising CLK edge and so outside the guard, where the other decks release it with an edge, as a
-  reset from clocked logic (the self-test logic's) changes with the clock. Fix: mod_startup releases RST at the ninth
-  rising edge (3.9 cycles after the ramp); startup reads 0 cycles at tt, ss_hot and ff_cold and 4 at
-  ss_cold (`signoff sim`).
+  reset from clocked logic (the self-test logic's) changes with the clock. Fix: mod_startup releases
+  RST at the ninth rising edge (3.9 cycles after the ramp); startup reads 0 cycles at tt, ss_hot and
+  ff_cold and 4 at ss_cold (`signoff sim`, the drawn blocks extracted, the rest schematic).
 
 ## layout
 - OTA1 (layout/ota1.tcl) and int1 (layout/int1.tcl, OTA1 as its subcell) are drawn with the kit's
@@ -768,6 +769,11 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   "ota1, ota2", so none of its figures prints there. The differential rows at those two crossings
   come from signoff/ota1.toml, which runs them as corners in every CI run (57.2 and 57.6 dB, 63.9 and
   63.3 deg), and the common-mode loop from the 10 mHz sweep (117.1 and 117.9 deg).
+
+- With the comparator drawn and int1's lanes mirrored, comp_res and int1_settle ran again at the five
+  crossings (`signoff sim tools/crossings.toml`, extracted comparator and int1, 2026-12-25):
+  comp_resolve 7.02-14.89 ns (worst ss_cold_rcfast, 14.89 ns, and ff_hot_lv, 12.00 ns), q = qb for
+  0 ns, int1_settling 0.0011-0.0040 % (worst ss_cold_hv). The other benches' blocks did not change.
 
 ## mismatch
 - Fixed-seed mismatch, 30 samples each: OTA1 input offset sigma 0.35 mV at tt and 0.36 mV at ss_hot (ota1_offset, DC sweep,
@@ -986,7 +992,13 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   the gates through 1 kohm, as the logic's outputs do in mod_pins.inc. Both draws then end (offsets
   3.085 and 1.235 mV, ngspice on the draws' decks). The next 200 draws lost sample 26 the same way at
   vx2n#branch (x2's ideal source, 1.75 ns after the reset edge). x1 and x2 through 50 ohm as well
-  lost 3 draws of 200 (not kept). model_mc's single-draw stops at ss_hot are open.
+  lost 3 draws of 200 (not kept). Those stops were in the convergence test of the bench sources'
+  branch currents, which carry only coupled charge, against abstol's 1 pA. Fix: comp_trip runs at
+  abstol 100 pA. On three of the failing draws' decks the trips moved by at most 0.01 mV against the
+  same draw at reltol 1e-4, and a draw took 8.6-9.0 s of CPU against 9.1-10.3 s. With it all 200
+  model_mc draws at ss_hot ended (`signoff sim ... model_mc --corner ss_hot --samples 200`, 8.8-10.9 s
+  a draw, SNDR 77.9-80.6 dB from the model) and all 30 comp_offset draws at tt (sigma 2.71 mV,
+  extracted comparator).
 - An earlier whole sign-off on commit 73c0306, on another machine of the same kind, ran 3.9-4.3 ms
   a Newton iteration with 8 runs at once (2.1-2.3 ms in the run above) and was on course for about
   140 minutes when it was cut off; its figures are lost. The CI time can nearly double
