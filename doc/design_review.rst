@@ -360,4 +360,9 @@ in ``signoff/pending`` with their reasons.
        out (35 uV of mean). The window's terms are unchanged.
      - mod_test, row test_levels, at every corner (err_fs, and tap_err_pct for the loaded divider);
        selftest at every corner.
-
+   * - Smaller: readings
+     - int1_swing reads x1 held, not its feed-through peak; ota2_pm reads int2's integration phase;
+       the sampling phase misses 55 deg at ff, 110 C.
+     - medium
+     - The documents say so; signoff/pending lists the margin.
+     - mod_dc's x1_excursion_v; none for the margin.

@@ -16,10 +16,11 @@ specification (1.08-1.32 V, -20 to 110 C) unless a line says otherwise.
 | vcmi | 0.25 V: OTA input common mode, virtual grounds, summing node | bias (rppd string from VCM) |
 | vcmo | 0.35 V: OTA output common mode | bias (rppd string from VCM) |
 
-With vcmo = 0.35 V the integrator outputs stay between 0.2 and 0.5 V on each side at any input up
-to 0.8 FS (x1 <= 0.23 V, x2 <= 0.3 V differential), so the switches on them are long-channel NMOS
-(the reverse short-channel effect lowers Vth at L = 0.5 um); only the nodes that span 0.3-0.8 V with
-precision needs (int1's bottom plates: input, test level, VREFP) are bootstrapped.
+With vcmo = 0.35 V the integrator outputs, held at the end of each phase, stay between 0.2 and 0.5 V
+on each side at any input up to 0.8 FS (x1 <= 0.23 V, x2 <= 0.3 V differential), so the switches on
+them are long-channel NMOS (the reverse short-channel effect lowers Vth at L = 0.5 um); only the
+nodes that span 0.3-0.8 V with precision needs (int1's bottom plates: input, test level, VREFP) are
+bootstrapped.
 
 ## Phases
 

@@ -240,8 +240,8 @@ ota1 (`signoff run signoff/ota1.toml`):
 | block | what it is | budget of the plan (tt, 1.2 V) | rows and benches that measure it |
 |---|---|---|---|
 | ota1 | two-stage Miller OTA, PMOS input pair at VCMI, SC CMFB on the output sources, reset amplifier | 150 uA; gain >= 55 dB, PM >= 55 deg at beta = 0.2 | ota1_gain, ota1_pm (ota1_ac); int1_settling (int1_settle); noise estimates in ota1_ac |
-| ota2 | same topology, scaled for int2 | 50 uA; PM >= 55 deg | ota2_pm (ota2_ac) |
-| int1 | bootstrapped input switches, transmission gates for the test levels, DAC switches, Cs1 1.1 pF, Ci1 4.4 pF (k1 = 0.25), ota1 | x1 <= 0.23 V at 0.8 FS (row: 0.3 V) | int1_settling, int1_swing (mod_dc), switch_ronc and int1_path_ron (sw_ron) |
+| ota2 | same topology, scaled for int2 | 50 uA; PM >= 55 deg | ota2_pm (ota2_ac, integration phase) |
+| int1 | bootstrapped input switches, transmission gates for the test levels, DAC switches, Cs1 1.1 pF, Ci1 4.4 pF (k1 = 0.25), ota1 | x1 <= 0.23 V at 0.8 FS (row: 0.3 V) | int1_settling, int1_swing (mod_dc, x1 held), switch_ronc and int1_path_ron (sw_ron) |
 | int2 | Cs2/Ci2 (k2 = 0.4), ota2 | | dc_transfer, startup (whole modulator) |
 | ffsum | passive charge sum u + 8 x1 + 10 x2 onto the comparator's input, reset to VCMI | summing-node common mode 0.23-0.27 V | sum_cm (mod_dc) |
 | comp | PMOS-input StrongARM, latch holding q through reset, ready (AOI22), DOUT buffer | 10 uA; resolve <= 20 ns at 1.08 V, slow | comp_resolve (comp_res), comp_latch_hold, comp_offset (30 samples) |
@@ -252,6 +252,14 @@ ota1 (`signoff run signoff/ota1.toml`):
 | selftest | synchronisers, modulator reset, 64 settling cycles, 4096-cycle count of ones, window (rtl/selftest.sv) | no negative slack at the slow and fast corners | logic_bench, logic_reset (logic_tb), logic_setup, logic_hold, logic_route (logic_flow), selftest |
 
 Measured figures of each row, by corner: the table above ("Figures by corner") and README.md, "Results".
+
+int1_swing is x1 held at the end of the integration phase, read once a cycle (mod_dc's x1_peak_v).
+As the DAC closes, the reference step's feed-through moves x1 past 0.3 V differential for a few ns in
+each cycle with a large u - v; the row does not count it. mod_dc prints that peak as x1_excursion_v.
+
+ota2_pm is taken in int2's integration phase: ota2_ac holds int2 in ph2, with Cs2 on OTA2's virtual
+ground. In the sampling phase, where Ci2 alone closes OTA2's loop and ffsum's C2 loads it, the
+margin is lower, and it falls below 55 deg at ff, 110 C.
 
 The comparator's offset (comp_offset) is measured on the extracted comparator at the input of its own
 summing network, ffsum, with dacgate's input capacitance and a 10 fF DOUT load on its outputs. x2

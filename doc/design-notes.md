@@ -745,8 +745,8 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   ("ota1, ota2"); the differential rows there are judged by signoff/ota1.toml.
 - Figures at the crossings (same run, schematic but for OTA1): clk_gap 2.60-3.93 ns; comp_res
   3.35-5.94 ns with q = qb for 0 ns; int1_settle 0.0028-0.0076 %; switch_ronc 0.72-5.06 ns;
-  int1_path_ron 0.81-1.83 kohm; ota2_pm 63.2-82.5 deg; common-mode margins 94.5-106.5 deg;
-  bias_op vcmi 0.252-0.254 V, vcmo 0.351-0.353 V.
+  int1_path_ron 0.81-1.83 kohm; ota2_pm 63.2-82.5 deg (integration phase); common-mode margins
+  94.5-106.5 deg; bias_op vcmi 0.252-0.254 V, vcmo 0.351-0.353 V.
 - The first crossing run found q = qb for 9-300 ns in comp_res at the fast hot crossings. Cause: the
   bench's operating point left the latch at its midpoint until the first strobe. Fix: the deck starts
   the latch from a defined state (.ic) and en high; 0 ns at every corner and crossing.
@@ -761,7 +761,7 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   | comp_res | 3.35-5.94 ns, q = qb for 0 ns |
   | sw_ron | switch_ronc 0.78-5.06 ns, int1_path_ron 0.81-1.83 kohm |
   | clk_gap | 2.60-3.93 ns |
-  | ota2_ac | pm 63.2-82.5 deg, cm_pm 98.4-106.5 deg |
+  | ota2_ac (integration phase) | pm 63.2-82.5 deg, cm_pm 98.4-106.5 deg |
   | bias_op | vcmi 0.252-0.254 V, vcmo 0.351-0.353 V |
   | tdiv_op | 2.5e-9 %, 0.124 % worst of 30 mismatch samples |
 
@@ -769,6 +769,9 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   "ota1, ota2", so none of its figures prints there. The differential rows at those two crossings
   come from signoff/ota1.toml, which runs them as corners in every CI run (57.2 and 57.6 dB, 63.9 and
   63.3 deg), and the common-mode loop from the 10 mHz sweep (117.1 and 117.9 deg).
+  ota2_ac holds int2 in ph2; in int2's sampling phase, where Ci2 alone closes OTA2's loop and ffsum's
+  C2 loads it, the margin misses 55 deg at ff, 110 C (1.08 V and 1.32 V), which no bench runs
+  (signoff/pending).
 
 - With the comparator drawn and int1's lanes mirrored, comp_res and int1_settle ran again at the five
   crossings (`signoff sim tools/crossings.toml`, extracted comparator and int1, 2026-12-25):
