@@ -115,7 +115,11 @@ model_mc's 200 draws (ss_hot, sample 52) stopped in comp_trip, which ran without
 now keeps a guard of its own (20 ns after each strobe) and runs at abstol 100 pA, with which all 200
 model_mc draws at ss_hot end (`signoff sim`). The misses stand in signoff/pending
 (time_step_guard, sim_cpu_per_cycle, ci_wall_time, ci_cpu_minutes); the attempts are in the design
-notes, "simulation" and "CI time".
+notes, "simulation" and "CI time". A clean-clone run of commit 45d2b6b (2026-12-26, the same circuits
+and benches) on a slower machine of the same kind (mod_dc 7.2-8.5 s of CPU a cycle) took 9278 s and
+1085 CPU minutes and ended SIGNOFF FAIL on two rows: mod_agree's 533-cycle run at tt passed signoff's
+60-minute time-out, so power and model_agreement had no value; every other row but model_sqnr was
+met, mc_yield among them (1.0 over 200 draws), and comp, int1 and ota1 gave SIGNOFF PASS.
 <!-- citime:end -->
 
 ## Set-up and use

@@ -255,7 +255,10 @@ Measured figures of each row, by corner: the table above ("Figures by corner") a
 
 int1_swing is x1 held at the end of the integration phase, read once a cycle (mod_dc's x1_peak_v).
 As the DAC closes, the reference step's feed-through moves x1 past 0.3 V differential for a few ns in
-each cycle with a large u - v; the row does not count it. mod_dc prints that peak as x1_excursion_v.
+each cycle with a large u - v; the row does not count it. mod_dc prints that peak as x1_excursion_v:
+0.296-0.427 V over its 24 runs (worst ff_cold, u = -0.8), against 0.153-0.205 V held, in the
+clean-clone run of commit 45d2b6b of 2026-12-26 (schematic, with int1 and the comparator extracted;
+that run ended SIGNOFF FAIL on a time-out of mod_agree, design notes, "CI time").
 
 ota2_pm is taken in int2's integration phase: ota2_ac holds int2 in ph2, with Cs2 on OTA2's virtual
 ground. In the sampling phase, where Ci2 alone closes OTA2's loop and ffsum's C2 loads it, the

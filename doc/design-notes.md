@@ -1006,6 +1006,13 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   a Newton iteration with 8 runs at once (2.1-2.3 ms in the run above) and was on course for about
   140 minutes when it was cut off; its figures are lost. The CI time can nearly double
   between machines of one kind, and only a cheaper cycle keeps it under CI's 120-minute limit.
+- The whole sign-off of commit 45d2b6b (.ci/run, clean clone, empty HOME, 8 cores, the machine
+  otherwise idle; the circuits and benches of deef7e1) ran on a slower machine of the same kind:
+  mod_dc took 7.2-8.5 s of CPU a cycle (2200-2360 iterations, about 3.5 ms each, with 8 runs at
+  once). It took 9278 s and 1085 CPU minutes and ended SIGNOFF FAIL on two rows: mod_agree's
+  533-cycle run at tt passed signoff's 60-minute time-out, so power and model_agreement had no
+  value. Every other modulator run ended, the 200 model_mc draws and 30 comp_offset draws among
+  them, comp, int1 and ota1 gave SIGNOFF PASS and the faults check passed 3 of 3.
 
 ## self-test logic
 - logic_tb, first Verilator run: mod_rst stayed low while rst_n was low at power-up. Cause: Verilator
