@@ -262,7 +262,8 @@ that run ended SIGNOFF FAIL on a time-out of mod_agree, design notes, "CI time")
 
 ota2_pm is taken in int2's integration phase: ota2_ac holds int2 in ph2, with Cs2 on OTA2's virtual
 ground. In the sampling phase, where Ci2 alone closes OTA2's loop and ffsum's C2 loads it, the
-margin is lower, and it falls below 55 deg at ff, 110 C.
+margin is lower, and it falls below 55 deg at ff, 110 C. No bench of the project runs that phase, so
+no figure of it is given here; it stands in signoff/pending (ota2_pm_sampling_phase).
 
 The comparator's offset (comp_offset) is measured on the extracted comparator at the input of its own
 summing network, ffsum, with dacgate's input capacitance and a 10 fF DOUT load on its outputs. x2

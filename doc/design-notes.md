@@ -1012,7 +1012,9 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   once). It took 9278 s and 1085 CPU minutes and ended SIGNOFF FAIL on two rows: mod_agree's
   533-cycle run at tt passed signoff's 60-minute time-out, so power and model_agreement had no
   value. Every other modulator run ended, the 200 model_mc draws and 30 comp_offset draws among
-  them, comp, int1 and ota1 gave SIGNOFF PASS and the faults check passed 3 of 3.
+  them, comp, int1 and ota1 gave SIGNOFF PASS and the faults check passed 3 of 3. Cause: the
+  machine's speed, on a deck whose cost a cycle did not change. Fix: none in this run; the time-out
+  and the 120-minute limit are met only by a cheaper cycle (sim_cpu_per_cycle, time_step_guard).
 
 ## self-test logic
 - logic_tb, first Verilator run: mod_rst stayed low while rst_n was low at power-up. Cause: Verilator
