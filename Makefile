@@ -4,6 +4,7 @@
 #   make netlists   only the leaf-cell netlists (build/xschem/CELL.spice)
 #   make layout     the drawn blocks (build/layout/CELL.gds)
 #   make crossings  each block's shortest bench at the corner crossings, outside CI
+#   make sweeps     the test levels at every corner and the modulator with mismatch, outside CI
 #   make sndr-long  the transistor SNDR over 4096 cycles at tt, outside CI (about 3.7 CPU hours)
 #   make osdi       the kit's PSP 103 compiled for x86-64-v3 (build/osdi), outside CI; no bench loads it
 
@@ -17,7 +18,7 @@ export PDK := ihp-sg13g2
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 EXTRACTED := build/extracted/ota1.merged.spice build/extracted/int1.merged.spice build/extracted/comp.merged.spice
 
-.PHONY: all netlists main test unit signoff pending check-env clean venv crossings sndr-long osdi
+.PHONY: all netlists main test unit signoff pending check-env clean venv crossings sweeps sndr-long osdi
 
 all: netlists main
 
@@ -73,6 +74,15 @@ crossings: netlists $(EXTRACTED)
 	  ( for c in $(CROSS_CORNERS); do signoff sim tools/crossings.toml $$b --corner $$c; done \
 	    > build/crossings/$$b.log 2>&1 ) & \
 	done; wait; cat build/crossings/*.log | grep -E '^[a-z0-9_]+ [a-z_]+: |^row '
+
+# The longer transistor sweeps of tools/sweeps.toml, outside CI: mod_test at every corner (eight runs)
+# beside three mismatch samples of mod_dc at tt, each into its own log.
+sweeps: netlists $(EXTRACTED)
+	@mkdir -p build/sweeps
+	@( signoff sim tools/sweeps.toml mod_test > build/sweeps/mod_test.log 2>&1; echo $$? > build/sweeps/mod_test.rc ) & \
+	( signoff sim tools/sweeps.toml mod_dc --corner tt --at u=0.5 > build/sweeps/mod_dc.log 2>&1; echo $$? > build/sweeps/mod_dc.rc ) & \
+	wait; rc=0; for b in mod_test mod_dc; do grep -E '^row ' build/sweeps/$$b.log; \
+	  s=$$(cat build/sweeps/$$b.rc 2>/dev/null || echo 2); [ $$rc -ne 0 ] || rc=$$s; done; exit $$rc
 
 sndr-long: netlists $(EXTRACTED)
 	@mkdir -p build/logs
