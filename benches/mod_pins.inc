@@ -55,10 +55,6 @@ cdout   ndout 0 10f
 * the step grow in the quiet part of each phase. chgtol stays at its default, because 1e-13 moved the
 * held x2 by 3-4 mV against a reltol 1e-4 run.
 .option trtol=20
-* KLU factors the modulator's matrix in about half the time of the default solver, with the same time
-* points and iterations and x1, x2 within 0.1 uV over 10 cycles at tt. Only the transient decks use
-* it, because KLU breaks .noise.
-.option klu
 vbrk    nbrk 0 pwl(0 0 10.00n 0 10.25n 1 10.50n 0 10.75n 1 11.00n 0 11.25n 1 11.50n 0 11.75n 1 12.00n 0 12.25n 1 12.50n 0 12.75n 1 13.00n 0 13.25n 1 13.50n 0 13.75n 1 14.00n 0 14.25n 1 14.50n 0 14.75n 1 15.00n 0 15.25n 1 15.50n 0 15.75n 1 16.00n 0 16.25n 1 16.50n 0 16.75n 1 17.00n 0 17.25n 1 17.50n 0 17.75n 1 18.00n 0 18.25n 1 18.50n 0 18.75n 1 19.00n 0 19.25n 1 19.50n 0 19.75n 1 20.00n 0 60.00n 0 107.66n 0 107.91n 1 108.16n 0 108.41n 1 108.66n 0 108.91n 1 109.16n 0 109.41n 1 109.66n 0 109.91n 1 110.16n 0 110.41n 1 110.66n 0 110.91n 1 111.16n 0 111.41n 1 111.66n 0 111.91n 1 112.16n 0 112.41n 1 112.66n 0 112.91n 1 113.16n 0 113.41n 1 113.66n 0 113.91n 1 114.16n 0 114.41n 1 114.66n 0 114.91n 1 115.16n 0 115.41n 1 115.66n 0 115.91n 1 116.16n 0 116.41n 1 116.66n 0 116.91n 1 117.16n 0 117.41n 1 117.66n 0 117.91n 1 118.16n 0 118.41n 1 118.66n 0 118.91n 1 119.16n 0 119.41n 1 119.66n 0 119.91n 1 120.16n 0 120.41n 1 120.66n 0 120.91n 1 121.16n 0 121.41n 1 121.66n 0 121.91n 1 122.16n 0 122.41n 1 122.66n 0 122.91n 1 123.16n 0 123.41n 1 123.66n 0 123.91n 1 124.16n 0 124.41n 1 124.66n 0 124.91n 1 125.16n 0 125.41n 1 125.66n 0 125.91n 1 126.16n 0 126.41n 1 126.66n 0 126.91n 1 127.16n 0 127.41n 1 127.66n 0 195.31n 0) r=0
 rbrk    nbrk 0 1meg
 

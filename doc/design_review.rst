@@ -9,10 +9,11 @@ finding). The change of int1's test multiplexer to transmission gates had a revi
 and TM-2), which worked the change through at every corner and found no high or medium fault.
 Drawing the comparator added CMP-1 to CMP-3, each found by the bench named in its row. Each finding
 is listed with the case that fails, how bad it is, what the design does about it, and the run that
-covers it. Rows named here are signoff rows of ``signoff/pelsupplymod.toml`` or of the drawn blocks'
-configurations. Severity is *high* where a part or the sign-off would fail, *medium* where a figure
-loses its margin or cannot be shown, *low* where only cost or clarity suffers. Figures not met stand
-in ``signoff/pending`` with their reasons.
+covers it. Rows named here are signoff rows of ``signoff/pelsupplymod.toml``, of the drawn blocks'
+configurations, or of ``tools/sweeps.toml``, which ``make sweeps`` runs outside CI. Severity is
+*high* where a part or the sign-off would fail, *medium* where a figure loses its margin or cannot
+be shown, *low* where only cost or clarity suffers. Figures not met stand in ``signoff/pending``
+with their reasons.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +71,8 @@ in ``signoff/pending`` with their reasons.
      - TSEL drove nothing, so the -0.5 FS level never existed and the self-test could not pass.
      - high
      - tsel crosses the taps at Cs1 and at ffsum's u cap alike (bootstrapped at Cs1).
-     - mod_test at TSEL 0 and 1 at every corner, row test_levels.
+     - mod_test at TSEL 0 and 1, row test_levels at tt (CI) and test_levels_corners at every corner
+       (``make sweeps``).
    * - DR-8
      - Enable switches in series with a 17 kohm string make the test level 3-7 % low at ss_cold.
      - high
@@ -119,8 +121,8 @@ in ``signoff/pending`` with their reasons.
      - The ratio is taken from the loaded circuit and over fixed-seed mismatch; the self-test window
        takes their sum (loaded up to -0.63 % at ss_hot, TSEL = 1; mismatch 0.124 % worst of 30): a
        half-width of 20 counts.
-     - mod_test prints the loaded ratio at both TSEL values; tdiv_op with 30 mismatch samples, row
-       tdiv_ratio_mismatch.
+     - mod_test prints the loaded ratio at both TSEL values (at tt in CI, at every corner in
+       ``make sweeps``); tdiv_op with 30 mismatch samples, row tdiv_ratio_mismatch.
    * - DR-15
      - The x1 rms of mod_agree counts every instant, so feed-through during transfers moves it by 1-3 %
        against a model that holds one value a cycle.
@@ -201,7 +203,7 @@ in ``signoff/pending`` with their reasons.
      - The whole modulator ran without mismatch, so no transistor row saw an untrimmed offset.
      - medium
      - A fixed-seed mismatch run of mod_dc at tt beside the mismatch-free rows.
-     - mod_dc with 3 samples at tt, row dc_transfer_mismatch.
+     - mod_dc with 3 samples at tt, row dc_transfer_mismatch (``make sweeps``, outside CI).
    * - Smaller: CM loops
      - The common-mode loops of both OTAs are feedback loops whose stability no row showed.
      - medium
@@ -322,8 +324,8 @@ in ``signoff/pending`` with their reasons.
      - medium
      - int1's top-plate lanes and right-hand buses mirrored about vcmi, ph1 between the two top
        plates: 5.85 and 6.16 fF, an offset under 0.6 mV.
-     - mod_dc, rows dc_transfer, main_tt and dc_transfer_mismatch; the fit of int1's held steps in
-       the design notes, "dc transfer".
+     - mod_dc, rows dc_transfer, main_tt and dc_transfer_mismatch (``make sweeps``); the fit of
+       int1's held steps in the design notes, "dc transfer".
    * - CMP-3
      - Without the time-step guard the modulator still stops about once in a few hundred cycles, in
        clkgen's RC-timed edges and input stage and in the comparator's DOUT buffer after a slow
@@ -358,7 +360,8 @@ in ``signoff/pending`` with their reasons.
      - The gate's own share is given in counts: the review's schematic runs (ngspice, kit models) put it at 0.33 mV differential at
        most (under 1 count) at every corner, and incomplete sampling at 0.84 mV of lag that averages
        out (35 uV of mean). The window's terms are unchanged.
-     - mod_test, row test_levels, at every corner (err_fs, and tap_err_pct for the loaded divider);
+     - mod_test, row test_levels at tt and test_levels_corners at every corner (``make sweeps``; err_fs,
+       and tap_err_pct for the loaded divider);
        selftest at every corner.
    * - Smaller: readings
      - int1_swing reads x1 held, not its feed-through peak; ota2_pm reads int2's integration phase;

@@ -147,8 +147,9 @@ runs `make test`; it passes from a clean clone with an empty HOME. Tools the pro
 
 While working, one bench at one corner: `signoff sim signoff/pelsupplymod.toml BENCH --corner tt`.
 Outside CI, `make crossings` runs each block's shortest bench at the corner crossings of
-tools/crossings.toml, `make sndr-long` the transistor SNDR over 4096 cycles at tt (about 3.7 CPU
-hours), `make layout-png` draws the layouts (KLayout's Python, $PYTHON_EXE), and `make plots` draws the
+tools/crossings.toml, `make sweeps` the test levels at every corner and three mismatch samples of
+the whole modulator (tools/sweeps.toml, eleven 221-cycle runs), `make sndr-long` the transistor SNDR
+over 4096 cycles at tt (about 3.7 CPU hours), `make layout-png` draws the layouts (KLayout's Python, $PYTHON_EXE), and `make plots` draws the
 datasheet's curves from a whole sign-off run. `make osdi` compiles the kit's PSP 103
 Verilog-A for x86-64-v3 with openvaf-r into build/osdi; no bench loads it (design notes, "simulation").
 
@@ -166,5 +167,5 @@ Verilog-A for x86-64-v3 with openvaf-r into build/osdi; no bench loads it (desig
 | flow/ | the stock OpenROAD flow's configuration and constraints for the self-test logic |
 | signoff/ | the sign-off configurations (the modulator, ota1, int1, comp), the locked limits (copies, never edited) and the pending list |
 | tests/ | unit tests of meas/, the model, the logic benches' parsers, the plots and the finger merge, test inputs (tests/cases/), planted faults (tests/faults/) |
-| tools/ | the main job, the port check of the netlists, the finger merge of the extractions, the layout pictures and the datasheet's curves, the crossing corners and the long transistor SNDR, and results.py, which writes the results tables of README.md and doc/datasheet.md from a whole sign-off run |
+| tools/ | the main job, the port check of the netlists, the finger merge of the extractions, the layout pictures and the datasheet's curves, the crossing corners, the longer sweeps and the long transistor SNDR, and results.py, which writes the results tables of README.md and doc/datasheet.md from a whole sign-off run |
 | doc/ | blocks and interfaces, datasheet, design notes, design review |

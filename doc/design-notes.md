@@ -589,6 +589,27 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   RST at the ninth rising edge (3.9 cycles after the ramp); startup reads 0 cycles at tt, ss_hot and
   ff_cold and 4 at ss_cold (`signoff sim`, the drawn blocks extracted, the rest schematic).
 
+- Solver and tolerances, measured again (2026-12-26) on signoff's deck of a mod_dc copy (tt,
+  u = +0.5, tran to 2 us, about 10 cycles, int1 and the comparator extracted), ngspice on the deck,
+  four to six runs on the machine at once. Against the deck as it was (24187 iterations, 7505 points):
+
+  | change | iterations | points | x1, x2 1 ns before each falling CLK edge, against the deck as it was | kept |
+  |---|---|---|---|---|
+  | KLU | 24211 | 7516 | within 0.07 uV | no: factor time 2.34 s against 4.24 s, but two of the first eight mod_dc runs of a whole sign-off (commit f5998da, u = -0.8) stopped with "timestep too small" at nvdds, ss_cold at 13.79 us (1.4 ns before a falling CLK edge) and tt at 22.27 us (3.1 ns after a rising one) |
+  | abstol 1e-10 | 22930 | 7501 | 106 uV, 112 uV | no: x1 moves by 0.09 % of its peak for 5 % fewer iterations |
+  | trtol 40 | 22531 | 7010 | 382 uV, 81 uV | no: 0.3 % of x1's peak |
+  | guard removed | 15869 | 3200 | 1.1 mV, 1.2 mV | no: the stops of time_step_guard |
+  | TMAX 0.2 ns, no guard | 30553 | 11564 | - | no |
+  | XSPICE triangle oscillator at 5 GHz in the guard windows (temporary breakpoints) | 62213 | 20488 | - | no |
+
+  In the deck as it was, 87 % of the points lie in the guard's windows, about 23 a ns after the
+  rising CLK edge and 20 a ns after the falling one, because ngspice starts the step after each
+  breakpoint at a tenth of the interval. A perf profile of the same deck puts 49 % of the CPU in
+  psp103.osdi's eval, 17 % in libm (pow, log and exp, mostly PSP's) and 26 % in ngspice itself.
+  With KLU the operating point prints three "singular matrix" warnings (PSP's noise nodes, tdiv's
+  mid node) before dynamic gmin stepping ends it, which the default solver does not print. A cycle costs 5.4 s of CPU with one run alone on this machine and
+  6.7-7.9 s with eight at once (simcost.sh, 20 cycles).
+
 ## layout
 - OTA1 (layout/ota1.tcl) and int1 (layout/int1.tcl, OTA1 as its subcell) are drawn with the kit's
   devices placed and wired by the scripts. Magic writes a device a finger (OTA1 196 fingers, int1 270),
