@@ -71,8 +71,7 @@ with their reasons.
      - TSEL drove nothing, so the -0.5 FS level never existed and the self-test could not pass.
      - high
      - tsel crosses the taps at Cs1 and at ffsum's u cap alike (bootstrapped at Cs1).
-     - mod_test at TSEL 0 and 1, row test_levels at tt (CI) and test_levels_corners at every corner
-       (``make sweeps``).
+     - mod_test at TSEL 0 and 1 at every corner, row test_levels (``make sweeps``, outside CI).
    * - DR-8
      - Enable switches in series with a 17 kohm string make the test level 3-7 % low at ss_cold.
      - high
@@ -121,8 +120,8 @@ with their reasons.
      - The ratio is taken from the loaded circuit and over fixed-seed mismatch; the self-test window
        takes their sum (loaded up to -0.63 % at ss_hot, TSEL = 1; mismatch 0.124 % worst of 30): a
        half-width of 20 counts.
-     - mod_test prints the loaded ratio at both TSEL values (at tt in CI, at every corner in
-       ``make sweeps``); tdiv_op with 30 mismatch samples, row tdiv_ratio_mismatch.
+     - mod_test prints the loaded ratio at both TSEL values (``make sweeps``); tdiv_op with 30
+       mismatch samples, row tdiv_ratio_mismatch.
    * - DR-15
      - The x1 rms of mod_agree counts every instant, so feed-through during transfers moves it by 1-3 %
        against a model that holds one value a cycle.
@@ -215,7 +214,7 @@ with their reasons.
      - high
      - TSEL = 0 is +0.5 FS (about 3072 ones in 4096), TSEL = 1 is -0.5 FS (about 1024), in the block
        description and the schematics.
-     - mod_test, row test_levels.
+     - mod_test, row test_levels (``make sweeps``).
    * - S-2
      - A change of test_sel with test_en held high leaves the first level's pass flag standing.
      - high
@@ -360,8 +359,8 @@ with their reasons.
      - The gate's own share is given in counts: the review's schematic runs (ngspice, kit models) put it at 0.33 mV differential at
        most (under 1 count) at every corner, and incomplete sampling at 0.84 mV of lag that averages
        out (35 uV of mean). The window's terms are unchanged.
-     - mod_test, row test_levels at tt and test_levels_corners at every corner (``make sweeps``; err_fs,
-       and tap_err_pct for the loaded divider);
+     - mod_test, row test_levels, at every corner (``make sweeps``; err_fs, and tap_err_pct for the
+       loaded divider);
        selftest at every corner.
    * - Smaller: readings
      - int1_swing reads x1 held, not its feed-through peak; ota2_pm reads int2's integration phase;
