@@ -75,13 +75,14 @@ crossings: netlists $(EXTRACTED)
 	    > build/crossings/$$b.log 2>&1 ) & \
 	done; wait; cat build/crossings/*.log | grep -E '^[a-z0-9_]+ [a-z_]+: |^row '
 
-# The longer transistor sweeps of tools/sweeps.toml, outside CI: mod_test at every corner (eight runs)
-# beside three mismatch samples of mod_dc at tt, each into its own log.
+# The longer transistor sweeps of tools/sweeps.toml, outside CI: mod_test at every corner (eight runs),
+# then mod_dc at tt and +0.5 FS without and with mismatch (four runs), each into its own log. One
+# after the other, because twelve runs at once on 8 cores passed the benches' 45-minute time-out.
 sweeps: netlists $(EXTRACTED)
 	@mkdir -p build/sweeps
-	@( signoff sim tools/sweeps.toml mod_test > build/sweeps/mod_test.log 2>&1; echo $$? > build/sweeps/mod_test.rc ) & \
-	( signoff sim tools/sweeps.toml mod_dc --corner tt --at u=0.5 > build/sweeps/mod_dc.log 2>&1; echo $$? > build/sweeps/mod_dc.rc ) & \
-	wait; rc=0; for b in mod_test mod_dc; do grep -E '^row ' build/sweeps/$$b.log; \
+	@signoff sim tools/sweeps.toml mod_test > build/sweeps/mod_test.log 2>&1; echo $$? > build/sweeps/mod_test.rc; \
+	signoff sim tools/sweeps.toml mod_dc --corner tt --at u=0.5 > build/sweeps/mod_dc.log 2>&1; echo $$? > build/sweeps/mod_dc.rc; \
+	rc=0; for b in mod_test mod_dc; do grep -E '^row ' build/sweeps/$$b.log; \
 	  s=$$(cat build/sweeps/$$b.rc 2>/dev/null || echo 2); [ $$rc -ne 0 ] || rc=$$s; done; exit $$rc
 
 sndr-long: netlists $(EXTRACTED)

@@ -328,7 +328,7 @@ with their reasons.
    * - CMP-3
      - Without the time-step guard the modulator still stops about once in a few hundred cycles, in
        clkgen's RC-timed edges and input stage and in the comparator's DOUT buffer after a slow
-       decision in the reset, while a whole sign-off runs about 8000 cycles.
+       decision in the reset, while a whole sign-off and ``make sweeps`` run about 7900 cycles.
      - medium
      - The modulator decks keep the guard, 20 ns long after the falling CLK edge for the drawn
        comparator's slow decisions, and comp_trip keeps one after its strobes (guard-free, one model_mc

@@ -1036,6 +1036,21 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   them, comp, int1 and ota1 gave SIGNOFF PASS and the faults check passed 3 of 3. Cause: the
   machine's speed, on a deck whose cost a cycle did not change. Fix: none in this run; the time-out
   and the 120-minute limit are met only by a cheaper cycle (sim_cpu_per_cycle, time_step_guard).
+- The landing CI of commit 69b72ea (the circuits and benches of 45d2b6b, documents changed) was cut
+  off at its 120 minutes. CI now runs fewer modulator runs, with every circuit and every locked
+  row unchanged. The project's own rows test_levels (mod_test, eight 221-cycle runs) and
+  dc_transfer_mismatch (three mismatch samples of mod_dc) moved to `make sweeps` (tools/sweeps.toml),
+  outside CI, with their results in the datasheet, "Longer sweeps". They were 11 of the 39 modulator
+  runs, and because signoff starts the project's rows after the locked ones they also set the last
+  25-30 minutes of the run. mod_agree's time-out went from 60 to 100 minutes, since its 533 cycles
+  take about 60-65 minutes at 6.6-7.3 s a cycle. Two interim runs were cut off and are not counted:
+  f5998da (KLU, two mod_dc stops, "simulation") and d45467c (test_levels still at tt, where the 15
+  mod_dc runs that ended took 1380-1590 s each, 6.2-7.2 s a cycle with 8 runs at once).
+  The whole sign-off of commit 86eb2c3 (.ci/run, clean clone, empty HOME, 8 cores, the machine
+  otherwise idle) took 6047 s and 764 CPU minutes. comp, int1 and ota1 gave SIGNOFF PASS and
+  pelsupplymod SIGNOFF OPEN, with model_sqnr (out of reach) its only open row; mc_yield read 1.0 over
+  200 draws and the faults check passed 3 of 3. The 21 mod_dc runs took 6.3-8.5 s of CPU a cycle.
+  The five main_tt runs started about 66 minutes in, after model_mc's draws, and set the end.
 
 ## self-test logic
 - logic_tb, first Verilator run: mod_rst stayed low while rst_n was low at power-up. Cause: Verilator
