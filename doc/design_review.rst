@@ -118,8 +118,8 @@ with their reasons.
        the loaded ratio by up to about 0.4 %.
      - medium
      - The ratio is taken from the loaded circuit and over fixed-seed mismatch; the self-test window
-       takes their sum (loaded up to -0.63 % at ss_hot, TSEL = 1; mismatch 0.124 % worst of 30): a
-       half-width of 20 counts.
+       takes their sum (loaded up to -0.80 % at ss_hot, TSEL = 1, in ``make sweeps`` at 271d93d;
+       mismatch 0.124 % worst of 30): a half-width of 20 counts.
      - mod_test prints the loaded ratio at both TSEL values (``make sweeps``); tdiv_op with 30
        mismatch samples, row tdiv_ratio_mismatch.
    * - DR-15

@@ -123,19 +123,19 @@ node left outside the comparator's input range (it has no other DC path) cannot 
 The window is 3072 +- 20 and 1024 +- 20 ones (parameter WINDOW_HALF_WIDTH), inclusive. One count of
 4096 is 2/4096 = 0.49 mFS. The terms that move a good part's count, at their worst over the sign-off
 corners, are read from the whole sign-off run of 2026-12-25 (commit 44236a4, with the test levels
-through transmission gates): ota1_offset on the extracted OTA1, mod_test and tdiv_op on transistors
-(schematic, with OTA1 and int1 extracted in mod_test):
+through transmission gates: ota1_offset on the extracted OTA1, tdiv_op on the schematic) and from
+`make sweeps` at commit 271d93d (mod_test, schematic with OTA1, int1 and the comparator extracted):
 
 | term | source | size | counts |
 |---|---|---|---|
 | OTA1 offset at 3 sigma | ota1_offset, sigma 0.377 mV at ss_hot (30 samples) | 1.13 mV = 2.3 mFS | 4.6 |
-| loaded divider | mod_test tap_err_pct, -0.76 % at ss_cold, TSEL = 1 (ffsum's u plates reset to VCM and draw about 18 nA from the taps) | 3.8 mFS | 7.8 |
+| loaded divider | mod_test tap_err_pct, -0.80 % at ss_hot, TSEL = 1 (ffsum's u plates reset to VCM and draw about 18 nA from the taps) | 4.0 mFS | 8.2 |
 | divider mismatch | tdiv_ratio_mismatch, worst of 30 samples 0.124 % | 0.62 mFS | 1.3 |
 | count end effects | sum(u - v) over the count is the change of x1/(k1 Vref), with x1 <= 0.23 V | 3.7 FS-cycles | 1.8 |
 | margin | | | 4 |
-| total | | | 19.5 |
+| total | | | 19.9 |
 
-The half-width of 20 holds these with half a count to spare beyond the margin of 4. Before the test
+The half-width of 20 holds these with 0.1 count to spare beyond the margin of 4. Before the test
 levels went through transmission gates the loaded divider read -0.63 % at worst (17.9 counts in all). The noise of a 4096-cycle count is below 0.1
 count (kT/C of Cs1 at 110 C, averaged over the count), the comparator's offset is shaped by the loop and
 moves no count, and a tap taken one unit off moves its level by 1/8 FS, 256 counts, far outside. The

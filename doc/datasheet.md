@@ -179,7 +179,7 @@ still ran both rows and whose circuits, decks and measurements are those of this
 The first `make sweeps` (2026-12-26) started its twelve runs side by side on 8 cores, and every run
 passed the benches' 45-minute time-out, so it gave no figure. The target now runs mod_test and then
 mod_dc. mod_test then ran alone at commit 271d93d (`signoff sim tools/sweeps.toml mod_test`,
-2026-12-26): test_levels met at every corner with the same figures as above (0.01 FS worst), and the
+2026-12-26, schematic with OTA1, int1 and the comparator extracted): test_levels met at every corner with the same figures as above (0.01 FS worst), and the
 loaded divider's tap_err_pct read -0.34 to -0.39 % at TSEL = 0 and -0.52 to -0.80 % at TSEL = 1
 (worst ss_hot). The mismatch half was not run again.
 

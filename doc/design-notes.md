@@ -1051,6 +1051,13 @@ SG13G2 models, estimated wire loads) unless an entry says otherwise.
   pelsupplymod SIGNOFF OPEN, with model_sqnr (out of reach) its only open row; mc_yield read 1.0 over
   200 draws and the faults check passed 3 of 3. The 21 mod_dc runs took 6.3-8.5 s of CPU a cycle.
   The five main_tt runs started about 66 minutes in, after model_mc's draws, and set the end.
+- The first `make sweeps` (2026-12-26) gave no figure: its two `signoff sim` commands ran side by side,
+  twelve 221-cycle runs on 8 cores, and every run passed the benches' 45-minute time-out. Fix: the
+  target runs mod_test and then mod_dc. mod_test alone then met test_levels at every corner, but the
+  loaded divider read -0.80 % at ss_hot, TSEL = 1, against the -0.76 % (ss_cold) of 44236a4's
+  sign-off, from which the self-test window's budget was set. With it the window's terms sum to
+  19.9 of its 20 counts (block notes, "Window"). The cause of the change was not looked for. Since
+  44236a4 the comparator was drawn, and it loads the summing node that ffsum's test-level gates feed.
 
 ## self-test logic
 - logic_tb, first Verilator run: mod_rst stayed low while rst_n was low at power-up. Cause: Verilator
